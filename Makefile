@@ -1,0 +1,43 @@
+# front end: sign-off, characterisation and production trim
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := rf_unit bias fbbias preamp pzc shaper core afe
+TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
+
+.PHONY: all build check signoff tests characterise trim oppoint clean
+
+all: build
+
+# every cell in one netlist for runs outside the sign-off tool
+build: build/netlist.spice
+
+build/netlist.spice: $(foreach cell,$(CELLS),cells/$(cell).spice)
+	mkdir -p build
+	for cell in $(CELLS); do echo ".include \"$(CURDIR)/cells/$$cell.spice\""; done > $@
+
+check: build signoff tests
+	@echo "pending rows:"
+	@cat signoff/pending
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+tests:
+	tclsh tests/all.tcl
+
+# every bench at the typical corner
+characterise:
+	$(SIGNOFF) sim signoff/afe.toml pulse noise power linearity loop startup trim --corner typical
+
+trim: build
+	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim
+
+oppoint: build
+	tclsh scripts/oppoint.tcl -netlist build/netlist.spice -dir build/oppoint > doc/oppoint.rst
+
+clean:
+	rm -rf build

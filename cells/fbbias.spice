@@ -1,0 +1,98 @@
+* feedback bias
+.subckt fbbias vdd vss ibias vwell vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
+
+* reference input
+XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+
+* in-level replica
+* 18/1 at 2.2 uA is the current density of a 3.3 mm by 1 um input device at 400 uA, gm/id near 16
+XM2 replica replica vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=8.64p ad=3.42p ps=37.92u pd=18.76u
+XM3 replica ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* well buffer
+XM4 well_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
+XM5 well_mirror replica well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM6 vwell vwell well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+* load at the replica density, so both pair drains sit at the same level
+XM7 well_mirror well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
+XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
+
+* rf replica
+* four diode-connected units at 62 nA each give 5 Mohm a unit at typical
+xrep1 vwell gate_replica gate_replica vwell rf_unit
+xrep2 vwell gate_replica gate_replica vwell rf_unit
+xrep3 vwell gate_replica gate_replica vwell rf_unit
+xrep4 vwell gate_replica gate_replica vwell rf_unit
+XM9 gate_replica ibias vss vss sg13_hv_nmos w=1u l=8.15u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* returns the replica current to vwell, so the well buffer carries no dc load
+XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=3u l=8u ng=3 as=0.86p ad=0.86p ps=5.72u pd=5.72u
+
+* tail bias
+XM11 tail_bias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM12 tail_bias tail_bias vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+
+* gate line buffer
+* keeps the 8 pF of rf gate decoupling off the replica node
+XM13 line_tail tail_bias vdd vdd sg13_hv_pmos w=10u l=4u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM14 line_mirror gate_replica line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM15 vgf vgf line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM16 line_mirror line_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM17 vgf line_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+
+* offset buffer
+* a separate buffer takes the dac current, so vgf does not move with the code
+XM18 offset_tail tail_bias vdd vdd sg13_hv_pmos w=10u l=4u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM19 offset_mirror gate_replica offset_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM20 offset_base offset_base offset_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM21 offset_mirror offset_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM22 offset_base offset_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XC1 offset_base vss cap_cmim w=25.8u l=25.8u
+
+* offset resistor
+* 83 kohm and the buffer output resistance turn a 90 nA step into about 10 mV, 1% of rp
+XR1 vgp offset_base vss rppd w=0.5u l=160u b=0
+* takes out eight steps, so code 8 gives no offset
+XM23 vgp ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
+
+* dac reference
+* long devices keep the 90 nA unit current matched
+XM24 dac_bias ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
+XM25 dac_bias dac_bias vdd vdd sg13_hv_pmos w=8u l=8u ng=8 as=2.1p ad=1.52p ps=14.2u pd=11.04u
+
+* trim bit 0
+XM26 dac0 dac_bias vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM27 dac0 on0 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM28 dac0 off0 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM29 off0 pzc_trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM30 off0 pzc_trim0 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM31 on0 off0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM32 on0 off0 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* trim bit 1
+XM33 dac1 dac_bias vdd vdd sg13_hv_pmos w=2u l=8u ng=2 as=0.96p ad=0.38p ps=5.92u pd=2.76u
+XM34 dac1 on1 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM35 dac1 off1 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM36 off1 pzc_trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM37 off1 pzc_trim1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM38 on1 off1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM39 on1 off1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* trim bit 2
+XM40 dac2 dac_bias vdd vdd sg13_hv_pmos w=4u l=8u ng=4 as=1.34p ad=0.76p ps=8.68u pd=5.52u
+XM41 dac2 on2 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM42 dac2 off2 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM43 off2 pzc_trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM44 off2 pzc_trim2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM45 on2 off2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM46 on2 off2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* trim bit 3
+XM47 dac3 dac_bias vdd vdd sg13_hv_pmos w=8u l=8u ng=8 as=2.1p ad=1.52p ps=14.2u pd=11.04u
+XM48 dac3 on3 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM49 dac3 off3 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM50 off3 pzc_trim3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM51 off3 pzc_trim3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM52 on3 off3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM53 on3 off3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+.ends fbbias

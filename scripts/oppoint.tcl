@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# usage: oppoint.tcl -netlist FILE -dir DIR ?-process tt -vdd 3.3 -temp 27 ...?
+# writes the operating-point tables of doc/oppoint.rst to standard output
+package require Tcl 8.6
+set argv0 ""
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval oppoint {
+    variable defaults {-kit ihp-sg13g2 -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9}
+    variable columns {ids vgs vds vth vdss gm}
+    variable nodes {xafe.in xafe.pre xafe.x out xafe.vwell xafe.vgf xafe.vgp}
+}
+
+# every segment of a feedback unit sits at the same point, so only the first is listed
+proc oppoint::shown {path} {
+    return [expr {![regexp {\.x(rf|rp|rep|replica)[^.]*\.xm[2-9]$} $path]}]
+}
+
+proc oppoint::run {gain} {
+    variable columns
+    variable nodes
+    set dir [trim::option dir]
+    set deck [file join $dir oppoint_$gain.sp]
+    set log [file join $dir oppoint_$gain.log]
+    set stream [open $deck w]
+    puts $stream "* operating point, high_gain $gain"
+    puts $stream [trim::header]
+    puts $stream ".include \"[file normalize [trim::option netlist]]\""
+    puts $stream ".include \"[file join $trim::root benches fixture.spice]\""
+    set params {}
+    dict for {key value} [dict merge $trim::quiet [dict create gain $gain]] {
+        lappend params "$key=$value"
+    }
+    puts $stream ".param [join $params]"
+    puts $stream ".control\nop\nshow all : [join $columns]"
+    foreach node $nodes {
+        set name [lindex [split $node .] end]
+        puts $stream "let level_$name = v($node)\necho \"level_$name = \$&level_$name\""
+    }
+    puts $stream ".endc\n.end"
+    close $stream
+    trim::spiceinit
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed: $message; see $log"
+    }
+    set stream [open $log r]
+    set text [read $stream]
+    close $stream
+    if {[set bad [measure::failures $text]] ne {}} {
+        error "ngspice failed: [lindex $bad 0]; see $log"
+    }
+    if {[regexp -nocase {transient op} $text]} {
+        error "the operating point converged only through a transient; see $log"
+    }
+    set levels {}
+    dict for {name value} [measure::values $text [lmap node $nodes {string cat level_ [lindex [split $node .] end]}]] {
+        lappend levels [string range $name 6 end] $value
+    }
+    return [list [devices $text] $levels]
+}
+
+# rows of show's tables for the osdi transistors, as {path {param value ...}}
+proc oppoint::devices {text} {
+    variable columns
+    set found {}
+    set names {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {$key eq "device"} {
+            set names [lrange $words 1 end]
+        } elseif {$key in $columns && $names ne {}} {
+            foreach name $names value [lrange $words 1 end] {
+                if {[regexp {^n\.(.*)\.nsg13_hv_[np]mos$} $name -> path]} {
+                    dict set found $path $key $value
+                }
+            }
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "no transistor in the operating point"
+    }
+    return $found
+}
+
+proc oppoint::table {devices} {
+    set rows {}
+    dict for {path values} $devices {
+        if {![shown $path]} {
+            continue
+        }
+        foreach column {ids vgs vds vth vdss gm} {
+            if {![dict exists $values $column] || ![string is double -strict [dict get $values $column]]} {
+                error "no $column for $path"
+            }
+        }
+        dict with values {
+            lappend rows [list [string map {xafe. ""} $path] \
+                [format %.3f [expr {1e6 * abs($ids)}]] [format %.3f $vgs] [format %.3f $vds] \
+                [format %.3f $vth] [format %.3f $vdss] [format %.3f [expr {$vds - $vdss}]] \
+                [format %.1f [expr {1e6 * $gm}]]]
+        }
+    }
+    set header {device "id (uA)" "vgs (V)" "vds (V)" "vth (V)" "vdsat (V)" "vds - vdsat (V)" "gm (uS)"}
+    return [grid [linsert [lsort -index 0 $rows] 0 $header]]
+}
+
+# a reStructuredText grid of rows of words
+proc oppoint::grid {rows} {
+    set widths {}
+    foreach row $rows {
+        set index 0
+        foreach word $row {
+            set width [string length $word]
+            if {$index >= [llength $widths]} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $index]} {
+                lset widths $index $width
+            }
+            incr index
+        }
+    }
+    set rule "+"
+    set double "+"
+    foreach width $widths {
+        append rule [string repeat - [expr {$width + 2}]] +
+        append double [string repeat = [expr {$width + 2}]] +
+    }
+    set lines [list $rule]
+    set first 1
+    foreach row $rows {
+        set line "|"
+        foreach word $row width $widths {
+            append line " [format %-*s $width $word] |"
+        }
+        lappend lines $line [expr {$first ? $double : $rule}]
+        set first 0
+    }
+    return [join $lines \n]
+}
+
+proc oppoint::main {arguments} {
+    variable defaults
+    trim::parse [dict merge $defaults $arguments]
+    puts "Operating point"
+    puts "==============="
+    puts ""
+    puts ".. generated by scripts/oppoint.tcl (make oppoint) from the schematic netlists; do not edit"
+    puts ""
+    puts "Every transistor of the front end at the typical corner (tt, [trim::option vdd] V, [trim::option temp] C, typical passives, [trim::option leakage] A of detector leakage, trim code 8, peaking code 1), from an ngspice operating point of the schematic. Currents are magnitudes, and vgs, vds and vdsat are in the sense of each device's own polarity. Each feedback resistor unit is a stack of seven equal segments, so only its first segment is listed."
+    foreach gain {1 0} title {"High gain" "Low gain"} {
+        lassign [run $gain] devices levels
+        puts ""
+        puts $title
+        puts [string repeat - [string length $title]]
+        puts ""
+        puts "Node levels: [join [lmap {node value} $levels {format "%s %.3f V" $node $value}] {, }]."
+        puts ""
+        puts [table $devices]
+    }
+}
+
+if {[catch {oppoint::main $argv} message]} {
+    puts stderr "oppoint: $message"
+    exit 2
+}
