@@ -2,14 +2,14 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := rf_unit bias fbbias preamp pzc shaper core afe
+CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
 .PHONY: all build check signoff tests characterise trim oppoint clean
 
 all: build
 
-# every cell in one netlist for runs outside the sign-off tool
+# the leaf cells in one netlist for runs outside the sign-off tool, as it gives them
 build: build/netlist.spice
 
 build/netlist.spice: $(foreach cell,$(CELLS),cells/$(cell).spice)

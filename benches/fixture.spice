@@ -14,23 +14,24 @@ ileak 0 in {leakage}
 cdet in 0 {cdet}
 
 * test input
-vtest test_source 0 0
+* steps of test_step a period apart, each held and then taken back over test_fall
+vtest test_source 0 pulse(0 {test_step} {test_t0} 2n {test_fall} {test_hold} {test_period} {test_count})
 rtest test_source test 50
 
 * digital inputs
 vhg hg_source 0 {gain*vdd}
 rhg hg_source hg 1k
-vpzc3 pzc3_source 0 {floor(pzc/8)*vdd}
+vpzc3 pzc3_source 0 {floor(pzc_code/8)*vdd}
 rpzc3 pzc3_source pzc3 1k
-vpzc2 pzc2_source 0 {(floor(pzc/4)-2*floor(pzc/8))*vdd}
+vpzc2 pzc2_source 0 {(floor(pzc_code/4)-2*floor(pzc_code/8))*vdd}
 rpzc2 pzc2_source pzc2 1k
-vpzc1 pzc1_source 0 {(floor(pzc/2)-2*floor(pzc/4))*vdd}
+vpzc1 pzc1_source 0 {(floor(pzc_code/2)-2*floor(pzc_code/4))*vdd}
 rpzc1 pzc1_source pzc1 1k
-vpzc0 pzc0_source 0 {(pzc-2*floor(pzc/2))*vdd}
+vpzc0 pzc0_source 0 {(pzc_code-2*floor(pzc_code/2))*vdd}
 rpzc0 pzc0_source pzc0 1k
-vpeak1 peak1_source 0 {floor(peak/2)*vdd}
+vpeak1 peak1_source 0 {floor(peak_code/2)*vdd}
 rpeak1 peak1_source peak1 1k
-vpeak0 peak0_source 0 {(peak-2*floor(peak/2))*vdd}
+vpeak0 peak0_source 0 {(peak_code-2*floor(peak_code/2))*vdd}
 rpeak0 peak0_source peak0 1k
 
 * load

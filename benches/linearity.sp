@@ -1,7 +1,8 @@
 * integral nonlinearity in low gain
 .include fixture.spice
 
-.param q=2p t0=0.3u period=10u count=1 cdet=20p gain=0 pzc=8 peak=1
+.param q=2p t0=0.3u period=10u count=1 cdet=20p gain=0 pzc_code=8 peak_code=1
+.param test_step=0 test_t0=1u test_hold=4u test_fall=6u test_period=14u test_count=1
 
 .control
 * ten charges from 0.2 to 4 pC
@@ -14,7 +15,7 @@ while index < points
   let charge = charges[index]
   alterparam q = $&charge
   reset
-  tran 0.5n 3u
+  tran 5n 3u
   meas tran rest avg v(out) from=0.1u to=0.28u
   meas tran highest max v(out) from=0.3u to=2u
   meas tran x_rest avg v(xafe.x) from=0.1u to=0.28u

@@ -1,7 +1,8 @@
 * charge gain of the whole chain
 .include fixture.spice
 
-.param q=100f t0=0.3u period=10u count=1 cdet=20p gain=1 pzc=8 peak=1
+.param q=100f t0=0.3u period=10u count=1 cdet=20p gain=1 pzc_code=8 peak_code=1
+.param test_step=0 test_t0=1u test_hold=4u test_fall=6u test_period=14u test_count=1
 
 .control
 * half, 80% and full scale in each gain
@@ -16,7 +17,7 @@ while index < 6
   alterparam q = $&charge
   alterparam gain = $&level
   reset
-  tran 0.5n 3u
+  tran 5n 3u
   meas tran rest avg v(out) from=0.1u to=0.28u
   meas tran highest max v(out) from=0.3u to=2u
   let amplitude[index] = highest - rest

@@ -1,12 +1,13 @@
 * feedback bias
+.include rf_unit.spice
 .subckt fbbias vdd vss ibias vwell vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
 
 * reference input
 XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 
 * in-level replica
-* 18/1 at 2.2 uA is the current density of a 3.3 mm by 1 um input device at 400 uA, gm/id near 16
-XM2 replica replica vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=8.64p ad=3.42p ps=37.92u pd=18.76u
+* 13.4/0.5 at 2.2 uA is the preamp input's density (2400/0.5 at 395 uA), so vwell sits at the in level
+XM2 replica replica vdd vdd sg13_hv_pmos w=13.4u l=0.5u ng=2 as=6.43p ad=2.55p ps=28.72u pd=7.46u
 XM3 replica ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * well buffer

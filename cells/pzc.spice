@@ -1,4 +1,5 @@
 * pole-zero cancellation
+.include rf_unit.spice
 .subckt pzc pre x vgp vwell vss
 
 * rp

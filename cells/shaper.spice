@@ -15,8 +15,9 @@ XMP2 ncas pbias vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=9.6p ad=3.8p ps=41.92u p
 XMN3 ncas ncas vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * input and fold
-* 40 uA in 120 um at l=0.4u, one tenth of the preamp input at its current density, so sum rests at the in level
-XMIN fold gate vdd vdd sg13_hv_pmos w=120u l=0.4u ng=12 as=28.6p ad=22.8p ps=45.72u pd=4.56u
+* 39 uA in 190/0.5 puts sum within 1 mV of the in level
+* it has less width than the preamp input's density gives, because its drain sits 2.6 V lower than that cascoded input's
+XMIN fold gate vdd vdd sg13_hv_pmos w=190u l=0.5u ng=19 as=44.8p ad=36.1p ps=70.8u pd=7.22u
 * six units sink the input and the cascode branch
 XMSINK fold ibias vss vss sg13_hv_nmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
 * 0.2 V of saturation voltage leaves hz room to 0.6 V

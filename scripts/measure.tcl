@@ -119,12 +119,38 @@ proc measure::extreme {wave from to kind} {
     return $best
 }
 
+# the largest sample, moved to the top of a parabola through it and its neighbours
 proc measure::peak {wave from to} {
-    return [extreme $wave $from $to max]
+    lassign [extreme $wave $from $to max] time value
+    set times [dict get $wave time]
+    set values [dict get $wave value]
+    set index [lsearch -exact -real $times $time]
+    if {$index < 1 || $index >= [llength $times] - 1} {
+        return [list $time $value]
+    }
+    lassign [lrange $times [expr {$index - 1}] [expr {$index + 1}]] t0 t1 t2
+    lassign [lrange $values [expr {$index - 1}] [expr {$index + 1}]] v0 v1 v2
+    set slope01 [expr {($v1 - $v0) / ($t1 - $t0)}]
+    set slope12 [expr {($v2 - $v1) / ($t2 - $t1)}]
+    set curvature [expr {($slope12 - $slope01) / ($t2 - $t0)}]
+    if {$curvature >= 0} {
+        return [list $time $value]
+    }
+    set top [expr {($t0 + $t1) / 2.0 - $slope01 / (2.0 * $curvature)}]
+    if {$top < $t0 || $top > $t2} {
+        return [list $time $value]
+    }
+    set height [expr {$v1 + $slope01 * ($top - $t1) + $curvature * ($top - $t0) * ($top - $t1)}]
+    return [list $top $height]
 }
 
 # a positive pulse on a baseline: amplitude, peak time and undershoot after the peak
 proc measure::pulse {wave baseline start end} {
+    lassign [extreme $wave $start $end max] sample_time
+    set inside [lmap t [dict get $wave time] {expr {$t >= $start && $t <= $end ? $t : [continue]}}]
+    if {$sample_time == [lindex $inside 0] || $sample_time == [lindex $inside end]} {
+        error "no positive pulse between $start and $end: the largest value lies at the edge of the window"
+    }
     lassign [peak $wave $start $end] peak_time peak_value
     set amplitude [expr {$peak_value - $baseline}]
     if {$amplitude <= 0} {

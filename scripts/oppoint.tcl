@@ -8,12 +8,54 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval oppoint {
     variable defaults {-kit ihp-sg13g2 -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9}
     variable columns {ids vgs vds vth vdss gm}
-    variable nodes {xafe.in xafe.pre xafe.x out xafe.vwell xafe.vgf xafe.vgp}
+    variable nodes {in xafe.pre xafe.x out xafe.vwell xafe.vgf xafe.vgp}
 }
 
 # every segment of a feedback unit sits at the same point, so only the first is listed
-proc oppoint::shown {path} {
-    return [expr {![regexp {\.x(rf|rp|rep|replica)[^.]*\.xm[2-9]$} $path]}]
+proc oppoint::shown {path parent} {
+    return [expr {$parent ne "rf_unit" || [string match *.xm1 $path]}]
+}
+
+# subcircuit definitions of a netlist and the files it includes, as {name {instance model ...}}
+proc oppoint::definitions {path {found {}}} {
+    set stream [open $path r]
+    set text [string map [list "\n+" " "] [read $stream]]
+    close $stream
+    set inside {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".include"} {
+            set name [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            set found [definitions $name $found]
+        } elseif {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+            dict set found $inside {}
+        } elseif {$first eq ".ends"} {
+            set inside {}
+        } elseif {$inside ne {} && [string index $first 0] eq "x"} {
+            set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            dict lappend found $inside $first [lindex $plain end]
+        }
+    }
+    return $found
+}
+
+# every transistor below an instance, as {path model parent}
+proc oppoint::transistors {definitions instance model {parent ""}} {
+    if {[string match sg13_hv_?mos $model]} {
+        return [list $instance $model $parent]
+    }
+    set found {}
+    if {[dict exists $definitions $model]} {
+        foreach {child part} [dict get $definitions $model] {
+            lappend found {*}[transistors $definitions $instance.$child $part $model]
+        }
+    }
+    return $found
 }
 
 proc oppoint::run {gain} {
@@ -22,6 +64,12 @@ proc oppoint::run {gain} {
     set dir [trim::option dir]
     set deck [file join $dir oppoint_$gain.sp]
     set log [file join $dir oppoint_$gain.log]
+    set definitions [definitions [file normalize [trim::option netlist]]]
+    set definitions [definitions [file join $trim::root benches fixture.spice] $definitions]
+    set devices [transistors $definitions xafe afe]
+    if {$devices eq {}} {
+        error "no transistor below the afe cell"
+    }
     set stream [open $deck w]
     puts $stream "* operating point, high_gain $gain"
     puts $stream [trim::header]
@@ -32,7 +80,12 @@ proc oppoint::run {gain} {
         lappend params "$key=$value"
     }
     puts $stream ".param [join $params]"
-    puts $stream ".control\nop\nshow all : [join $columns]"
+    puts $stream ".control\nop"
+    foreach {path model parent} $devices {
+        if {[shown $path $parent]} {
+            puts $stream "print [join [lmap column $columns {string cat @n. $path .n $model \[ $column \]}]]"
+        }
+    }
     foreach node $nodes {
         set name [lindex [split $node .] end]
         puts $stream "let level_$name = v($node)\necho \"level_$name = \$&level_$name\""
@@ -59,22 +112,12 @@ proc oppoint::run {gain} {
     return [list [devices $text] $levels]
 }
 
-# rows of show's tables for the osdi transistors, as {path {param value ...}}
+# printed device parameters, as {path {param value ...}}
 proc oppoint::devices {text} {
-    variable columns
     set found {}
-    set names {}
     foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set key [lindex $words 0]
-        if {$key eq "device"} {
-            set names [lrange $words 1 end]
-        } elseif {$key in $columns && $names ne {}} {
-            foreach name $names value [lrange $words 1 end] {
-                if {[regexp {^n\.(.*)\.nsg13_hv_[np]mos$} $name -> path]} {
-                    dict set found $path $key $value
-                }
-            }
+        if {[regexp {^@n\.(\S+)\.nsg13_hv_[np]mos\[(\w+)\]\s*=\s*(\S+)} $line -> path column value]} {
+            dict set found $path $column $value
         }
     }
     if {[dict size $found] == 0} {
@@ -86,9 +129,6 @@ proc oppoint::devices {text} {
 proc oppoint::table {devices} {
     set rows {}
     dict for {path values} $devices {
-        if {![shown $path]} {
-            continue
-        }
         foreach column {ids vgs vds vth vdss gm} {
             if {![dict exists $values $column] || ![string is double -strict [dict get $values $column]]} {
                 error "no $column for $path"

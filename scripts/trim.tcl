@@ -9,7 +9,7 @@ namespace eval trim {
 
     # detector and test input of benches/fixture.spice, at rest
     variable quiet {
-        q 0 t0 0.3e-6 period 10e-6 count 1 cdet 20e-12 gain 0 pzc 8 peak 1
+        q 0 t0 0.3e-6 period 10e-6 count 1 cdet 20e-12 gain 0 pzc_code 8 peak_code 1
         test_step 0 test_t0 0.5e-6 test_hold 4e-6 test_fall 6e-6 test_period 14e-6 test_count 1
     }
 
@@ -107,6 +107,7 @@ proc trim::header {} {
     lappend lines ".lib $models/cornerMOShv.lib mos_$process"
     lappend lines ".lib $models/cornerRES.lib res_[option res typ]"
     lappend lines ".lib $models/cornerCAP.lib cap_[option cap typ]"
+    lappend lines ".option method=gear reltol=1e-4 klu rshunt=1e12"
     lappend lines ".temp [option temp]"
     lappend lines ".param vdd=[option vdd] leakage=[option leakage 1e-9]"
     return [join $lines \n]
@@ -119,7 +120,7 @@ proc trim::spiceinit {} {
     }
     set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set stream [open [file join [option dir] .spiceinit] w]
-    puts $stream "set num_threads=1\nset ng_nomodcheck\nosdi $osdi/psp103.osdi\nosdi $osdi/r3_cmc.osdi"
+    puts $stream "set num_threads=1\nset ng_nomodcheck\nosdi $osdi/psp103.osdi\nosdi $osdi/psp103_nqs.osdi\nosdi $osdi/r3_cmc.osdi"
     close $stream
 }
 
@@ -141,7 +142,7 @@ proc trim::deck {name cases stop step} {
         foreach {key value} [dict merge $defaults $case] {
             lappend lines "alterparam $key = $value"
         }
-        lappend lines "reset" "tran 1n $stop 0 $step"
+        lappend lines "reset" "tran $step $stop"
         lappend lines "wrdata [file join [option dir] ${name}_$index.txt] v(out)"
         incr index
     }
@@ -200,10 +201,10 @@ proc trim::pick_peak {} {
     variable train
     set cases {}
     foreach code {0 1 2 3} {
-        lappend cases [dict create peak $code gain 0 test_step 2.0 test_t0 0.5e-6 test_count 1]
+        lappend cases [dict create peak_code $code gain 0 test_step 2.0 test_t0 0.5e-6 test_count 1]
     }
     set times {}
-    foreach wave [simulate peak $cases 3e-6 2e-9] {
+    foreach wave [simulate peak $cases 3e-6 5e-9] {
         set baseline [measure::mean $wave 0.1e-6 0.45e-6]
         set found [measure::pulse $wave $baseline 0.5e-6 3e-6]
         lappend times [expr {1e9 * ([dict get $found peak_time] - 0.501e-6)}]
@@ -215,12 +216,12 @@ proc trim::pick_peak {} {
 proc trim::tail {peak code} {
     variable train
     variable window
-    set case [dict merge $train [dict create gain 0 peak $peak pzc $code]]
+    set case [dict merge $train [dict create gain 0 peak_code $peak pzc_code $code]]
     set count [dict get $train test_count]
     set start [dict get $train test_t0]
     set period [dict get $train test_period]
     set stop [expr {$start + $count * $period}]
-    set wave [lindex [simulate search_$code [list $case] $stop 5e-9] 0]
+    set wave [lindex [simulate search_$code [list $case] $stop 20e-9] 0]
     set baseline [measure::mean $wave 0.1e-6 [expr {$start - 0.05e-6}]]
     set times {}
     for {set index 0} {$index < $count} {incr index} {
@@ -252,7 +253,7 @@ proc trim::pulse_cases {peak code} {
     foreach {gain scale} $full_scale {
         foreach fraction {0.1 0.8} {
             foreach cdet {10e-12 30e-12} {
-                lappend cases [dict create gain $gain peak $peak pzc $code cdet $cdet q [expr {$fraction * $scale}]]
+                lappend cases [dict create gain $gain peak_code $peak pzc_code $code cdet $cdet q [expr {$fraction * $scale}]]
                 lappend labels "[expr {$gain ? "high" : "low"}] gain, [expr {round(100 * $fraction)}]% of full scale, Cdet [expr {round($cdet * 1e12)}] pF"
             }
         }
@@ -287,13 +288,13 @@ proc trim::bench {} {
 
     # rows at the picked codes, and before trim at code 8
     set peaking [start peaking [list \
-        [dict create gain 1 peak $peak pzc $code q 100e-15] \
-        [dict create gain 0 peak $peak pzc $code q 2e-12]] 3e-6 1e-9]
+        [dict create gain 1 peak_code $peak pzc_code $code q 100e-15] \
+        [dict create gain 0 peak_code $peak pzc_code $code q 2e-12]] 3e-6 5e-9]
     lassign [pulse_cases $peak $code] trimmed labels
     lassign [pulse_cases $peak 8] untrimmed
-    set after [start trimmed $trimmed 6.3e-6 2e-9]
-    set before [start untrimmed $untrimmed 6.3e-6 2e-9]
-    set train [start train [list [dict create gain 0 peak $peak pzc $code q 2e-12 t0 0.3e-6 period 2e-6 count 30]] 60.5e-6 5e-9]
+    set after [start trimmed $trimmed 6.3e-6 10e-9]
+    set before [start untrimmed $untrimmed 6.3e-6 10e-9]
+    set train [start train [list [dict create gain 0 peak_code $peak pzc_code $code q 2e-12 t0 0.3e-6 period 2e-6 count 30]] 60.5e-6 20e-9]
 
     foreach wave [finish $peaking] {
         set baseline [measure::mean $wave 0.1e-6 0.28e-6]
@@ -321,7 +322,7 @@ proc trim::mismatch {} {
     lassign [search $peak] code
     report peak_code $peak
     report pzc_code $code
-    set waves [simulate mismatch [list [dict create gain 1 peak $peak pzc $code q 160e-15 cdet 20e-12]] 6.3e-6 2e-9]
+    set waves [simulate mismatch [list [dict create gain 1 peak_code $peak pzc_code $code q 160e-15 cdet 20e-12]] 6.3e-6 10e-9]
     report undershoot_pct [lindex [undershoots $waves] 0]
 }
 

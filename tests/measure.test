@@ -79,6 +79,12 @@ test pulse-crrc {peak time, amplitude and no undershoot of a cr-rc pulse} -body 
     list [near [dict get $found peak_time] 0.5e-6 1e-9] [near [dict get $found amplitude] 0.36 1e-6] [dict get $found undershoot_pct]
 } -result {1 1 0.0}
 
+test pulse-coarse {the peak between coarse samples is found from its neighbours} -body {
+    set wave [sampled [span 0 3.01e-6 7e-9] {crrc $t}]
+    set found [measure::pulse $wave 1.7 0.3e-6 3e-6]
+    list [near [dict get $found peak_time] 0.5e-6 0.5e-9] [near [dict get $found amplitude] 0.36 1e-4]
+} -result {1 1}
+
 test pulse-undershoot {a tail below the baseline is undershoot, in percent of the peak} -body {
     # a tail of -2 mV settles at t = 3 us to about -1.0 mV, 0.28% of 0.36 V
     set wave [sampled [span 0 6e-6 1e-9] {crrc $t -0.002}]

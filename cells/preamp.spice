@@ -1,0 +1,160 @@
+* charge amplifier
+.include rf_unit.spice
+* pre (the follower output) and fb (the feedback network) are one net in the core, and the loop bench opens the loop between them
+.subckt preamp vdd vss ibias in pre high_gain vwell vgf fb
+Xamp vdd vss ibias in pre comp_en_b preamp_amp
+Xfeedback vdd vss in fb high_gain vwell vgf comp_en_b preamp_feedback
+.ends preamp
+
+* amplifier
+.subckt preamp_amp vdd vss ibias in out comp_en_b
+
+* local bias
+* cascode gate 0.43 V above the sink gate
+XR1 ibias nbias_top vss rppd w=0.5u l=84u b=0
+* sink reference, 1/55 of the sink
+XMB1 nbias_top nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
+* 1 Mohm and 18 pF keep the reference noise out of the 55x mirror
+XR2 nbias_top vbn_filter vss rppd w=0.5u l=950u b=0
+XR6 vbn_filter vbn vss rppd w=0.5u l=950u b=0
+XC1 vbn vss cap_cmim w=63.5u l=63.5u
+XC9 vbn vss cap_cmim w=63.5u l=63.5u
+XC10 vbn vss cap_cmim w=63.5u l=63.5u
+* load reference, 10 uA at the load density
+XMB2 vbp_ref vbp_ref vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* 0.68 V below the load reference leaves 0.6 V across the load
+XR3 vbp_ref vcp vss rppd w=0.5u l=130u b=0
+* copy of the sink reference
+XMB3 vcp nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
+* load gate filter
+XR4 vbp_ref vbp_filter vss rppd w=0.5u l=960u b=0
+XR7 vbp_filter vbp vss rppd w=0.5u l=960u b=0
+XC2 vdd vbp cap_cmim w=60u l=60u
+* input drain 0.3 V below vdd
+XR5 vdd casc_ref vss rppd w=0.5u l=58u b=0
+* input cascode reference at its density
+XMB4 vcp1 vcp1 casc_ref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* copy of the sink reference
+XMB5 vcp1 nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
+* cascode gate decoupling
+XC3 vdd vcp1 cap_cmim w=60u l=60u
+XC4 vdd vcp cap_cmim w=30u l=30u
+XC5 ibias vss cap_cmim w=30u l=30u
+
+* input and its cascode
+* 400 uA at gm/id 17 gives 6.9 mS with 2.7 pF of gate
+XM1 casc1 in vdd vdd sg13_hv_pmos w=2400u l=0.5u ng=240 as=461.8p ad=456p ps=132.4u pd=91.2u
+* short and wide so the input drain pole stays high
+XM2 fold vcp1 casc1 vdd sg13_hv_pmos w=400u l=0.5u ng=40 as=81.8p ad=76p ps=56.36u pd=15.2u
+
+* fold and cascode load
+* 550 uA, long for output resistance with 0.4 V across it
+XM3 fold vbn vss vss sg13_hv_nmos w=880u l=4u ng=88 as=173p ad=167.2p ps=74.6u pd=33.44u
+* 150 uA, gm/gds near 250 sets most of the dc gain
+XM4 drive ibias fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
+* half the load length for a 0.3 V saturation voltage
+XM6 drive vcp load vdd sg13_hv_pmos w=60u l=1u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
+* 150 uA at gm/id 3.4 keeps its noise share near 3%
+XM5 load vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
+
+* follower
+* 200 uA, wide for a source-gate voltage under 0.75 V at slow
+XM7 vss drive out out sg13_hv_pmos w=600u l=0.4u ng=60 as=119.8p ad=114p ps=63.96u pd=22.8u
+* 200 uA, 20 times the load reference
+XM8 out vbp_ref vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=21p ad=15.2p ps=44.2u pd=3.04u
+
+* high-gain compensation, trades phase margin at 10 pF against rise time at 30 pF
+XC7 drive vss cap_cmim w=8u l=8u
+* low-gain compensation
+XC6 drive comp cap_cmim w=56u l=56u
+* on resistance small against 4.7 pF. when open, comp follows drive down and nothing clamps in high gain
+XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+
+* wire load, estimated
+XCW1 out vss cparasitic c=30f
+
+.ends preamp_amp
+
+* gain switching and feedback
+.subckt preamp_feedback vdd vss in pre high_gain vwell vgf comp_en_b
+
+* gain control
+* near-minimum gates, pmos twice the nmos
+XM10 low_gain high_gain vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM11 low_gain high_gain vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* compensation closes before the slices connect and opens after they leave
+XM12 nor1 low_gain vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM13 comp_en_b slice_en nor1 vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM14 comp_en_b low_gain vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM15 comp_en_b slice_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM16 comp_en comp_en_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM17 comp_en comp_en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM18 slice_en_b low_gain vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM19 slice_en_b comp_en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM20 slice_en_b low_gain nand1 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM21 nand1 comp_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM22 slice_en slice_en_b vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM23 slice_en slice_en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* hold switches close only after the slice switches open
+XM24 nor2 low_gain vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM25 hold_en slice_en nor2 vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM26 hold_en low_gain vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM27 hold_en slice_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM28 hold_en_b hold_en vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM29 hold_en_b hold_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* feedback slices
+* slice 1 is the high-gain feedback, built like the others with its switches held closed
+Xslice1 in pre vwell vgf vdd vss vss vdd vdd vss preamp_slice
+Xslice2 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice3 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice4 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice5 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice6 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice7 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice8 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice9 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice10 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice11 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice12 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice13 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice14 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice15 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice16 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice17 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice18 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice19 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice20 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+
+* wire loads, estimated
+XCW1 in vss cparasitic c=60f
+XCW2 pre vss cparasitic c=40f
+XCW3 vgf vss cparasitic c=40f
+XCW4 slice_en vss cparasitic c=40f
+XCW5 slice_en_b vss cparasitic c=40f
+XCW6 hold_en vss cparasitic c=40f
+XCW7 hold_en_b vss cparasitic c=40f
+
+.ends preamp_feedback
+
+* one feedback slice
+.subckt preamp_slice in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss
+
+* feedback units
+xrf in rf_end vgf vwell rf_unit
+XCF in cf_end cap_cmim w=11.5u l=11.5u
+
+* rf switch, left open when the slice is unused
+* minimum size, in series with 5 Mohm
+XM1 rf_end slice_en pre vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XM2 rf_end slice_en_b pre vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+
+* cf switch to pre, a few kohm against 200 fF
+XM3 cf_end slice_en pre vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM4 cf_end slice_en_b pre vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* cf hold to vwell
+XM5 cf_end hold_en vwell vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM6 cf_end hold_en_b vwell vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+.ends preamp_slice
