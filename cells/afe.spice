@@ -3,10 +3,10 @@
 
 * shared references
 xbias vdd vss ibias_pre ibias_fb ibias_sh bias
-xfbbias vdd vss ibias_fb vwell vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0 fbbias
+xfbbias vdd vss ibias_fb vwell vhold vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0 fbbias
 
 * signal chain
-xcore vdd vss ibias_pre in pre x high_gain vwell vgf vgp core
+xcore vdd vss ibias_pre in pre x high_gain vwell vhold vgf vgp core
 xshaper vdd vss ibias_sh x out peak_trim1 peak_trim0 sum sum shaper
 
 * test charge
@@ -18,6 +18,7 @@ xctest test in cap_cmim w=25.8u l=25.8u
 xcw1 ibias_pre vss cparasitic c=30f
 xcw2 ibias_sh vss cparasitic c=30f
 xcw3 vwell vss cparasitic c=60f
+xcw7 vhold vss cparasitic c=40f
 xcw4 vgf vss cparasitic c=40f
 xcw5 vgp vss cparasitic c=40f
 xcw6 test vss cparasitic c=20f

@@ -1,6 +1,6 @@
 * feedback bias
 .include rf_unit.spice
-.subckt fbbias vdd vss ibias vwell vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
+.subckt fbbias vdd vss ibias vwell vhold vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
 
 * reference input
 XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
@@ -18,12 +18,22 @@ XM6 vwell vwell well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21
 XM7 well_mirror well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
 XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
 
+* hold buffer
+* a second copy of the in level holds the unused cf plates, away from the wells that the moving units disturb
+XM54 hold_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
+XM55 hold_mirror replica hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM56 vhold vhold hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM57 hold_mirror hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
+XM58 vhold hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
+* 2 pF beside the 3.8 pF of held plates keeps vhold still when a switch edge lands on it
+XC2 vhold vss cap_cmim w=36.5u l=36.5u
+
 * rf replica
 * four diode-connected units at 62 nA each give 5 Mohm a unit at typical
-xrep1 vwell gate_replica gate_replica vwell rf_unit
-xrep2 vwell gate_replica gate_replica vwell rf_unit
-xrep3 vwell gate_replica gate_replica vwell rf_unit
-xrep4 vwell gate_replica gate_replica vwell rf_unit
+xrep1 vwell gate_replica gate_replica vwell vss rf_unit
+xrep2 vwell gate_replica gate_replica vwell vss rf_unit
+xrep3 vwell gate_replica gate_replica vwell vss rf_unit
+xrep4 vwell gate_replica gate_replica vwell vss rf_unit
 XM9 gate_replica ibias vss vss sg13_hv_nmos w=1u l=8.15u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * returns the replica current to vwell, so the well buffer carries no dc load
 XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=3u l=8u ng=3 as=0.86p ad=0.86p ps=5.72u pd=5.72u

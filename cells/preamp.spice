@@ -1,9 +1,9 @@
 * charge amplifier
 .include rf_unit.spice
 * pre (the follower output) and fb (the feedback network) are one net in the core, and the loop bench opens the loop between them
-.subckt preamp vdd vss ibias in pre high_gain vwell vgf fb
+.subckt preamp vdd vss ibias in pre high_gain vwell vhold vgf fb
 Xamp vdd vss ibias in pre comp_en_b preamp_amp
-Xfeedback vdd vss in fb high_gain vwell vgf comp_en_b preamp_feedback
+Xfeedback vdd vss in fb high_gain vwell vhold vgf comp_en_b preamp_feedback
 .ends preamp
 
 * amplifier
@@ -76,7 +76,7 @@ XCW1 out vss cparasitic c=30f
 .ends preamp_amp
 
 * gain switching and feedback
-.subckt preamp_feedback vdd vss in pre high_gain vwell vgf comp_en_b
+.subckt preamp_feedback vdd vss in pre high_gain vwell vhold vgf comp_en_b
 
 * gain control
 * near-minimum gates, pmos twice the nmos
@@ -105,26 +105,26 @@ XM29 hold_en_b hold_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p 
 
 * feedback slices
 * slice 1 is the high-gain feedback, built like the others with its switches held closed
-Xslice1 in pre vwell vgf vdd vss vss vdd vdd vss preamp_slice
-Xslice2 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice3 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice4 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice5 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice6 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice7 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice8 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice9 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice10 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice11 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice12 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice13 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice14 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice15 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice16 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice17 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice18 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice19 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
-Xslice20 in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice
+Xslice2 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice3 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice4 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice5 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice6 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice7 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice8 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice9 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice10 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice11 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice12 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice13 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice14 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice15 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice16 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice17 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice18 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice19 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+Xslice20 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 
 * wire loads, estimated
 XCW1 in vss cparasitic c=60f
@@ -138,10 +138,10 @@ XCW7 hold_en_b vss cparasitic c=40f
 .ends preamp_feedback
 
 * one feedback slice
-.subckt preamp_slice in pre vwell vgf slice_en slice_en_b hold_en hold_en_b vdd vss
+.subckt preamp_slice in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss
 
 * feedback units
-xrf in rf_end vgf vwell rf_unit
+xrf in rf_end vgf vwell vss rf_unit
 XCF in cf_end cap_cmim w=11.5u l=11.5u
 
 * rf switch, left open when the slice is unused
@@ -153,8 +153,9 @@ XM2 rf_end slice_en_b pre vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.24p ad=0.24p 
 XM3 cf_end slice_en pre vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM4 cf_end slice_en_b pre vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
-* cf hold to vwell
-XM5 cf_end hold_en vwell vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM6 cf_end hold_en_b vwell vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* cf hold to vhold
+* not to vwell, which the moving units' wells disturb during a pulse
+XM5 cf_end hold_en vhold vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM6 cf_end hold_en_b vhold vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 .ends preamp_slice

@@ -4,16 +4,16 @@
 
 * rp
 * ten feedback units on vgp make 500 kohm, so rp cp equals rf cf
-xrp1 pre x vgp vwell rf_unit
-xrp2 pre x vgp vwell rf_unit
-xrp3 pre x vgp vwell rf_unit
-xrp4 pre x vgp vwell rf_unit
-xrp5 pre x vgp vwell rf_unit
-xrp6 pre x vgp vwell rf_unit
-xrp7 pre x vgp vwell rf_unit
-xrp8 pre x vgp vwell rf_unit
-xrp9 pre x vgp vwell rf_unit
-xrp10 pre x vgp vwell rf_unit
+xrp1 pre x vgp vwell vss rf_unit
+xrp2 pre x vgp vwell vss rf_unit
+xrp3 pre x vgp vwell vss rf_unit
+xrp4 pre x vgp vwell vss rf_unit
+xrp5 pre x vgp vwell vss rf_unit
+xrp6 pre x vgp vwell vss rf_unit
+xrp7 pre x vgp vwell vss rf_unit
+xrp8 pre x vgp vwell vss rf_unit
+xrp9 pre x vgp vwell vss rf_unit
+xrp10 pre x vgp vwell vss rf_unit
 
 * cp
 * ten cf units make 2 pF, bottom plates on pre where the preamp follower drives them

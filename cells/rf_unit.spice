@@ -1,5 +1,5 @@
 * feedback resistor unit, 5 Mohm at rest
-.subckt rf_unit a b gate well
+.subckt rf_unit a b gate well vss
 
 * triode stack
 * seven 9.4 um segments of 0.3 um give W/L = 1/219, so 5 Mohm needs about 1 V of overdrive
@@ -13,7 +13,8 @@ XM7 n6 gate b well sg13_hv_pmos w=0.3u l=9.4u ng=1 as=0.114p ad=0.18p ps=0.76u p
 
 * gate decoupling
 * 400 fF against the 45 fF of channel keeps each unit's gate near its line while its ends move
-XC1 gate well cap_cmim w=16.3u l=16.3u
+* it goes to vss, because on the well it would couple every gate line into vwell
+XC1 gate vss cap_cmim w=16.3u l=16.3u
 
 .ends rf_unit
 

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval oppoint {
     variable defaults {-kit ihp-sg13g2 -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9}
     variable columns {ids vgs vds vth vdss gm}
-    variable nodes {in xafe.pre xafe.x out xafe.vwell xafe.vgf xafe.vgp}
+    variable nodes {in xafe.pre xafe.x out xafe.vwell xafe.vhold xafe.vgf xafe.vgp}
 }
 
 # every segment of a feedback unit sits at the same point, so only the first is listed
