@@ -22,11 +22,19 @@ XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps
 * a second copy of the in level holds the unused cf plates, away from the wells that the moving units disturb
 XM54 hold_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
 XM55 hold_mirror replica hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM56 vhold vhold hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM56 hold_out hold_out hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM57 hold_mirror hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
-XM58 vhold hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
-* 2 pF beside the 3.8 pF of held plates keeps vhold still when a switch edge lands on it
-XC2 vhold vss cap_cmim w=36.5u l=36.5u
+XM58 hold_out hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
+
+* hold filter
+* the 3.8 pF of held plates turn vhold noise into input current, so the buffer noise is
+* filtered to a 40 kHz corner, below the shaping band
+* 400 kohm, 1540 squares
+XR2 hold_out hold_filter vss rppd w=0.5u l=385u b=0
+XR3 hold_filter vhold vss rppd w=0.5u l=385u b=0
+* 10 pF, also keeps vhold still when a switch edge lands on it
+XC2 vhold vss cap_cmim w=57.7u l=57.7u
+XC3 vhold vss cap_cmim w=57.7u l=57.7u
 
 * rf replica
 * four diode-connected units at 62 nA each give 5 Mohm a unit at typical
