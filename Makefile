@@ -36,8 +36,10 @@ characterise:
 trim: build
 	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim
 
+# written aside first, so that a failed run leaves the committed table as it was
 oppoint: build
-	tclsh scripts/oppoint.tcl -netlist build/netlist.spice -dir build/oppoint > doc/oppoint.rst
+	tclsh scripts/oppoint.tcl -netlist build/netlist.spice -dir build/oppoint > build/oppoint.rst
+	mv build/oppoint.rst doc/oppoint.rst
 
 clean:
 	rm -rf build

@@ -58,12 +58,12 @@ proc oppoint::transistors {definitions instance model {parent ""}} {
     return $found
 }
 
-proc oppoint::run {gain} {
+proc oppoint::run {gain {code 8}} {
     variable columns
     variable nodes
     set dir [trim::option dir]
-    set deck [file join $dir oppoint_$gain.sp]
-    set log [file join $dir oppoint_$gain.log]
+    set deck [file join $dir oppoint_${gain}_$code.sp]
+    set log [file join $dir oppoint_${gain}_$code.log]
     set definitions [definitions [file normalize [trim::option netlist]]]
     set definitions [definitions [file join $trim::root benches fixture.spice] $definitions]
     set devices [transistors $definitions xafe afe]
@@ -71,12 +71,12 @@ proc oppoint::run {gain} {
         error "no transistor below the afe cell"
     }
     set stream [open $deck w]
-    puts $stream "* operating point, high_gain $gain"
+    puts $stream "* operating point, high_gain $gain, pzc_trim $code"
     puts $stream [trim::header]
     puts $stream ".include \"[file normalize [trim::option netlist]]\""
     puts $stream ".include \"[file join $trim::root benches fixture.spice]\""
     set params {}
-    dict for {key value} [dict merge $trim::quiet [dict create gain $gain]] {
+    dict for {key value} [dict merge $trim::quiet [dict create gain $gain pzc_code $code]] {
         lappend params "$key=$value"
     }
     puts $stream ".param [join $params]"
@@ -126,9 +126,12 @@ proc oppoint::devices {text} {
     return $found
 }
 
-proc oppoint::table {devices} {
+proc oppoint::table {devices {prefix ""}} {
     set rows {}
     dict for {path values} $devices {
+        if {![string match $prefix* [string map {xafe. ""} $path]]} {
+            continue
+        }
         foreach column {ids vgs vds vth vdss gm} {
             if {![dict exists $values $column] || ![string is double -strict [dict get $values $column]]} {
                 error "no $column for $path"
@@ -197,6 +200,17 @@ proc oppoint::main {arguments} {
         puts "Node levels: [join [lmap {node value} $levels {format "%s %.3f V" $node $value}] {, }]."
         puts ""
         puts [table $devices]
+    }
+    foreach code {0 15} {
+        lassign [run 1 $code] devices levels
+        set title "Feedback bias at trim code $code"
+        puts ""
+        puts $title
+        puts [string repeat - [string length $title]]
+        puts ""
+        puts "Node levels: [join [lmap {node value} $levels {format "%s %.3f V" $node $value}] {, }]."
+        puts ""
+        puts [table $devices xfbbias]
     }
 }
 

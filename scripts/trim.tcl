@@ -125,7 +125,7 @@ proc trim::spiceinit {} {
 }
 
 # one deck that runs each case in turn and writes out's waveform to name_N.txt
-proc trim::deck {name cases stop step} {
+proc trim::deck {name cases stop step {measures {}}} {
     variable root
     variable quiet
     set lines [list "* trim run $name" [header] ".include \"[file normalize [option netlist]]\""]
@@ -142,7 +142,7 @@ proc trim::deck {name cases stop step} {
         foreach {key value} [dict merge $defaults $case] {
             lappend lines "alterparam $key = $value"
         }
-        lappend lines "reset" "tran $step $stop"
+        lappend lines "reset" "tran $step $stop" {*}$measures
         lappend lines "wrdata [file join [option dir] ${name}_$index.txt] v(out)"
         incr index
     }
@@ -151,7 +151,7 @@ proc trim::deck {name cases stop step} {
 }
 
 # start a run in the background; finish collects its waveforms
-proc trim::start {name cases stop step} {
+proc trim::start {name cases stop step {measures {}}} {
     spiceinit
     set dir [option dir]
     foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
@@ -159,12 +159,20 @@ proc trim::start {name cases stop step} {
     }
     set path [file join $dir $name.sp]
     set stream [open $path w]
-    puts $stream [deck $name $cases $stop $step]
+    puts $stream [deck $name $cases $stop $step $measures]
     close $stream
     set log [file join $dir $name.log]
     # the shell keeps the log and hands back only the exit code, so several runs can go at once
     set channel [open |[list sh -c {ngspice -b "$1" > "$2" 2>&1; echo "exit $?"} sh $path $log] r]
     return [list $name $channel $log [llength $cases]]
+}
+
+# the last value of each name = number line of a finished run's log
+proc trim::logged {run names} {
+    set stream [open [lindex $run 2] r]
+    set text [read $stream]
+    close $stream
+    return [measure::values $text $names]
 }
 
 proc trim::finish {run} {
@@ -294,7 +302,16 @@ proc trim::bench {} {
     lassign [pulse_cases $peak 8] untrimmed
     set after [start trimmed $trimmed 6.3e-6 10e-9]
     set before [start untrimmed $untrimmed 6.3e-6 10e-9]
-    set train [start train [list [dict create gain 0 peak_code $peak pzc_code $code q 2e-12 t0 0.3e-6 period 2e-6 count 30]] 60.5e-6 20e-9]
+    # levels that the train reaches, and how far the gate lines move under it
+    set levels {
+        "meas tran lowest_pre min v(xafe.pre) from=0.3u to=60.5u"
+        "meas tran lowest_drive min v(xafe.xcore.xpreamp.xamp.drive) from=0.3u to=60.5u"
+        "meas tran vgf_high max v(xafe.vgf) from=0.3u to=60.5u"
+        "meas tran vgf_low min v(xafe.vgf) from=0.3u to=60.5u"
+        "meas tran vgp_high max v(xafe.vgp) from=0.3u to=60.5u"
+        "meas tran vgp_low min v(xafe.vgp) from=0.3u to=60.5u"
+    }
+    set train [start train [list [dict create gain 0 peak_code $peak pzc_code $code q 2e-12 t0 0.3e-6 period 2e-6 count 30]] 60.5e-6 20e-9 $levels]
 
     foreach wave [finish $peaking] {
         set baseline [measure::mean $wave 0.1e-6 0.28e-6]
@@ -309,6 +326,11 @@ proc trim::bench {} {
 
     # first and last pulse of a 500 kHz train of 2 pC, each against the baseline before the train
     set wave [lindex [finish $train] 0]
+    set found [logged $train {lowest_pre lowest_drive vgf_high vgf_low vgp_high vgp_low}]
+    report train_lowest_pre_v [dict get $found lowest_pre]
+    report train_lowest_drive_v [dict get $found lowest_drive]
+    report train_vgf_swing_mv [expr {1e3 * ([dict get $found vgf_high] - [dict get $found vgf_low])}]
+    report train_vgp_swing_mv [expr {1e3 * ([dict get $found vgp_high] - [dict get $found vgp_low])}]
     set baseline [measure::mean $wave 0.1e-6 0.28e-6]
     set first [expr {[lindex [measure::peak $wave 0.3e-6 2.2e-6] 1] - $baseline}]
     set last [expr {[lindex [measure::peak $wave 58.3e-6 60.3e-6] 1] - $baseline}]

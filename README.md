@@ -1,0 +1,69 @@
+# Dosimeter front end
+
+An analog front end for a wearable radiation dosimeter on IHP SG13G2. A switched-gain charge-sensitive amplifier reads a silicon PIN diode, a trimmed pole-zero cancellation (PZC) removes the amplifier's 1 us decay, and a CR-RC shaper forms a 200 ns pulse. Only sg13_hv devices are used, from 3.0 to 3.6 V and 0 to 70 C. The high gain covers 2 to 200 fC with 200 fF of feedback, and the low gain reaches 4 pC with 4 pF.
+
+The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS unit on a shared gate bias, and Cf and Cp from one 200 fF MIM unit, so RfCf equals RpCp by construction and the cancellation follows the units over amplitude and temperature. A 4-bit trim offsets the gate of Rp to cancel what matching and amplifier speed leave, and a 2-bit peaking-time adjust takes out the MIM and rppd corners. The trim is found in production by a binary search on the sign of the undershoot.
+
+```
+        test --||-- 1 pF
+                 |
+ PIN anode --> in --+--[ preamp ]--+-- pre --+--[ Cp || Rp ]--+-- x --[ Rs ]--+-- sum --[ shaper ]--+--> out
+                    |              |         |                |               |                      |
+                    +--[ Cf || Rf ]+         |               Cx              +------[ Ci || Ri ]----+
+                      20 slices             vgp                               baseline current
+                      high_gain             vgf, vwell, vhold <--[ fbbias ]<-- pzc_trim[3:0]
+                                            bias: constant gm, start-up, 10 uA references
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | type | function |
+|---|---|---|
+| in | analog input | detector anode, rests at vdd less one PMOS source-gate voltage (2.66 V at typical) |
+| test | analog input | test charge through an on-chip 1 pF MIM capacitor (2 pC for a 2 V step) |
+| out | analog output | positive pulse on a baseline 0.48 V below in, 1.8 mV/fC in high gain, load up to 2 pF |
+| high_gain | digital input | 1 selects 200 fF and 5 Mohm, 0 selects 4 pF and 250 kohm |
+| pzc_trim[3:0] | digital input | Rp gate offset, offset binary, about 1% of Rp a step, code 8 gives none |
+| peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
+| vdd, vss | supply | 3.0 to 3.6 V |
+
+Digital inputs are CMOS levels of vdd. Detector leakage is carried by Rf, up to 20 nA at 70 C.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`.
+
+| cell | contents |
+|---|---|
+| rf_unit | feedback resistor unit, seven 0.3 x 9.4 um sg13_hv PMOS segments in triode and a 400 fF gate decoupling capacitor |
+| bias | constant-gm generator with an rppd resistor and a start-up circuit, three cascoded 10 uA reference outputs |
+| fbbias | vwell (buffered in level for the units' wells), vhold (filtered in level for unused Cf plates), vgf from four diode-connected replica units, vgp from vgf and a 4-bit current DAC |
+| preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately, compensation switched make-before-break |
+| pzc | ten units as Rp, ten 200 fF MIM units as Cp, Cx at x |
+| shaper | tapped Rs and Ri with the peaking-time switches on the summing-node side, PMOS-input folded cascode and follower, Ri in parallel with Ci, baseline current from an rppd resistor |
+| core | preamp and pzc, the cell that will be drawn |
+| afe | every block and the 1 pF test capacitor |
+
+The preamp and the shaper bring out both sides of their loop (pre and fb, sum and gate), which the core and the front end tie together, so that the loop bench can open each loop without changing the cell. The reasons for the device sizes stand beside the devices. The operating point of every transistor is in `doc/oppoint.rst`, the findings of the review of the plan in `doc/design_review.rst` and the design failures met so far in `doc/failures.rst`.
+
+## Use
+
+Two commands do all of the set-up and the work. `make characterise` runs every bench at the typical corner and prints its figures. `make check` is the test command: it runs `signoff run` whole on every configuration in `signoff/` and then the Tcl tests, and prints the list of open items. `.ci/run` installs what the tests use and calls `make check`.
+
+`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make oppoint` writes `doc/oppoint.rst` again.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configuration is `signoff/afe.toml`, which includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
+
+The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`. Every bench runs the schematic of every block as transistors, with junction areas on every device and marked wire loads on the long nets.
+
+## Simulation
+
+Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise bench returns to the default solver, because KLU breaks the noise analysis.
+
+TIMES
