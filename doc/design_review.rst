@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic, in the runs named in the last column, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
+The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` runs it on a clean clone, last on 2026-12-23, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the front end was reviewed against the specification before any circ
      - At the fast corner out rested at the summing node, so a full-scale pulse ran into the headroom of the follower's current source.
      - high
      - A baseline current from an rppd resistor puts out 0.48 V below the summing node, and the full scale is 0.36 V.
-     - Pulse bench at every corner prints the least vdd - out at 80% and 100% of full scale and the full-scale ratios. Fast corner: 539 mV of headroom, 200 fC gives 1.022 times twice 100 fC and 4 pC gives 1.008 times twice 2 pC (DR1_RUN).
+     - Pulse bench at every corner prints the least vdd - out at 80% and 100% of full scale and the full-scale ratios. Fast corner: 539 mV of headroom, 200 fC gives 1.022 times twice 100 fC and 4 pC gives 1.008 times twice 2 pC (CI run).
    * - DR2
      - With slow transistors and fast capacitors the preamp's high-impedance node fell below what its cascode and sink need at full scale.
      - high
@@ -26,32 +26,32 @@ The plan of the front end was reviewed against the specification before any circ
      - In low gain at the slow corner the feedback units with wells at vdd saturated below the mean current of a 500 kHz train of 2 pC.
      - high
      - Wells of all units on vwell, a buffered copy of the in level, and at least 0.9 V of overdrive at slow.
-     - Trim bench prints the lowest pre and drive over a 30-pulse train at every corner (DR3_RUN). The sinks of the feedback bias at codes 0, 8 and 15 are in ``doc/oppoint.rst``.
+     - Trim bench prints the lowest pre and drive over a 30-pulse train at every corner. At slow pre falls to 1.26 V and drive to 0.54 V, and the last pulse is 0.24% above the first (CI run). The sinks of the feedback bias at codes 0, 8 and 15 are in ``doc/oppoint.rst``.
    * - DR4
      - x is not a virtual ground, so Rp leaves Rf's bias at large amplitude, and the Rp gate capacitance lengthened CR.
      - high
      - Cx of about Cp at x, Rs set from an ac fit of CR, the model to take the shaper gain at the compared amplitude.
-     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (DR4_RUN). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench: open (model).
+     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (CI run). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench: open (model).
    * - DR5
      - The bandwidth target forced an input device of 26 pF, which pulled the fold pole down and the low-gain phase margin to 22 to 34 degrees.
      - high
      - Input device near inversion coefficient 0.3 with a PMOS cascode, 150 uA cascode branch, phase margin of at least 45 degrees.
-     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (LOOP_RUN). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles are not printed yet.
+     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (CI run). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles are not printed yet.
    * - DR6
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (TRIM_RUN). Search tests on a made-up tail in both directions pass (``tests/trim.test``). Netlist copies with Rp offset by 2 LSB: open (trim_offset_test). Trim bench time: TRIM_TIME.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 584 s at typical in CI.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium
      - Each unit has its own 400 fF gate decoupling, which goes to vss.
-     - Trim bench prints the vgf and vgp excursion over the 30-pulse train at every corner (DR3_RUN). The decoupling first went to the well, which failed (``doc/failures.rst``).
+     - Trim bench prints the vgf and vgp excursion over the 30-pulse train at every corner: 23 and 35 mV at slow, 36 and 57 mV at fast, against about 10 mV for one trim step (CI run). The trimmed undershoot stays at or below 0.09%, but the excursion is larger than one step and is not yet the same in both gains. The decoupling first went to the well, which failed (``doc/failures.rst``).
    * - DR8
      - In high gain at 70 C the detector's leakage can exceed what one Rf unit carries, and no bench carried leakage.
      - medium
      - Leakage is a corner parameter (1 nA typical, 0.1 nA slow, 20 nA fast) in every bench's detector.
-     - Pulse and trim benches at the fast corner run with 20 nA (DR1_RUN, DR3_RUN). The run at 50 and 100 nA: open (leakage_sweep).
+     - Pulse and trim benches at the fast corner run with 20 nA (CI run). The run at 50 and 100 nA: open (leakage_sweep).
    * - DR9
      - A gain change injected a false event of 60 to 90% of full scale, and the compensation changed after the slices.
      - medium
@@ -61,12 +61,12 @@ The plan of the front end was reviewed against the specification before any circ
      - The peaking-time adjust of about 8% a step could not bring the slow corner back inside 240 ns.
      - medium
      - The adjust scales RC by 0.80, 0.93, 1.08 and 1.25, and CR comes from an ac fit.
-     - Trim bench prints the low-gain peaking time at each code and the adjusted times in both gains at every corner (DR10_RUN).
+     - Trim bench prints the low-gain peaking time at each code and the adjusted times in both gains at every corner (CI run).
    * - R1
      - The start-up row took its final value from the end of the transient, so a dead generator passed.
      - high
      - The bench takes the final current from an operating point steered to the live state, and reports the whole run as the settling time when the current never settles or the live state is not found.
-     - Start-up bench at every corner with 1 us and 1 ms ramps: at most 0.16 us (STARTUP_RUN). The planted fault with the start device on the wrong node fails the row. With the start device left out the row still passes, which is a listed miss.
+     - Start-up bench at every corner with 1 us and 1 ms ramps: at most 0.16 us (CI run). The planted fault with the start device on the wrong node fails the row. With the start device left out the row still passes, which is a listed miss.
    * - R2
      - In high gain the 19 unused Rf units tied in to the hold level, so a 5 mV offset put 19 nA through the active unit.
      - medium
@@ -76,7 +76,7 @@ The plan of the front end was reviewed against the specification before any circ
      - A trim train through the test pin with a square wave injects a negative pulse at each return, which reads as undershoot.
      - medium
      - Each 2 V step is held through the sign window, taken back over 6 us and followed by 4 us of settling, 14 us a period.
-     - The trim search runs through the test pin with that waveform at every corner (TRIM_RUN).
+     - The trim search runs through the test pin with that waveform at every corner (CI run).
    * - R4
      - amplitude_change and model_agreement have an upper limit only, so a fall in amplitude of any size passed.
      - medium

@@ -17,7 +17,27 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+
+| row | limit | worst | where | range over the runs | status |
+|---|---|---|---|---|---|
+| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 218.9 ns | fast | 192.8 to 218.9 | met (schematic; the extracted core is not drawn yet) |
+| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.235 fC | typical | | met |
+| ENC stretch goal | at most 0.2 fC | 0.235 fC | typical | | missed (stretch, gates nothing) |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.091% | fast | 0 to 0.091 | met |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.091% | fast | 0 to 0.091 | met (reported) |
+| amplitude change, last pulse of a 500 kHz train of 2 pC against the first, low gain, after trim | at most 2% | 0.24% | slow | 0.025 to 0.24 | met |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.28% | slow | | met |
+| idle power | at most 4 mW | 3.19 mW | typical | | met |
+| model against transistors, peak amplitude | at most 3% | | | | not measured, open |
+| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.762 mV/fC | typical | | met |
+| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.04 | fast | 19.04 to 19.23 | met |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 49.4 deg | slow, 10 pF, high gain | 49.4 to 79.6 | met |
+| phase margin of the shaper | at least 45 deg | 58.8 deg | fast | 58.8 to 62.8 | met |
+| start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
+| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.043% | typical, sample 5 | 0.017 to 0.043 | met |
+
+The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 8 at fast. The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -66,4 +86,18 @@ The benches are plain ngspice decks in `benches/`, except the trim and its misma
 
 Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise bench returns to the default solver, because KLU breaks the noise analysis.
 
-TIMES
+## Run times
+
+The CI run took 21 minutes on 8 cores, of which `signoff run` took 15 minutes and the Tcl tests about 5. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
+
+| bench | time at typical |
+|---|---|
+| pulse (six transients) | 133 s |
+| noise (one transient and .noise) | 47 s |
+| power | 47 s |
+| loop, for each Cdet | 85 to 90 s |
+| startup, for each ramp | 2 s |
+| trim (peaking-time code, four search runs, 19 measuring runs) | 584 s |
+| trim_mismatch, for each of 8 samples | 281 to 449 s |
+
+The linearity bench runs at the slow corner only.
