@@ -181,36 +181,6 @@ proc measure::change_pct {reference value} {
     return [expr {abs(100.0 * ($value / $reference - 1.0))}]
 }
 
-# the worst of several figures where a larger one is worse
-proc measure::worst {figures} {
-    if {[llength $figures] == 0} {
-        error "no figures to choose from"
-    }
-    set worst [lindex $figures 0]
-    foreach figure $figures {
-        if {$figure > $worst} {
-            set worst $figure
-        }
-    }
-    return $worst
-}
-
-# the figure farthest from a target, as {index figure}
-proc measure::farthest {figures target} {
-    if {[llength $figures] == 0} {
-        error "no figures to choose from"
-    }
-    set best 0
-    set index 0
-    foreach figure $figures {
-        if {abs($figure - $target) > abs([lindex $figures $best] - $target)} {
-            set best $index
-        }
-        incr index
-    }
-    return [list $best [lindex $figures $best]]
-}
-
 # the figure nearest a target, as {index figure}; the first wins a tie
 proc measure::nearest {figures target} {
     if {[llength $figures] == 0} {

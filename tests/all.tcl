@@ -14,8 +14,10 @@ foreach line [split [read $stream] \n] {
 close $stream
 
 set failed {}
+set ran {}
 rename tcltest::test tcltest::test_unwatched
 proc tcltest::test {name args} {
+    lappend ::ran $name
     set before $tcltest::numTests(Failed)
     uplevel 1 [list tcltest::test_unwatched $name {*}$args]
     if {$tcltest::numTests(Failed) > $before} {
@@ -53,7 +55,7 @@ foreach name $failed {
     }
 }
 foreach name [dict keys $misses] {
-    if {$name ni $failed} {
+    if {$name in $ran && $name ni $failed} {
         puts "listed miss $name passed: take it off tests/misses"
         lappend unlisted $name
     }

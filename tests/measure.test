@@ -130,21 +130,9 @@ test change-zero {a zero reference fails} -body {
     measure::change_pct 0 1
 } -returnCodes error -match glob -result {reference amplitude is zero}
 
-test worst-orders {the worst is the largest whatever the order} -body {
-    list [measure::worst {0.2 0.9 0.5}] [measure::worst {0.9 0.5 0.2}] [measure::worst {0.5 0.2 0.9}]
-} -result {0.9 0.9 0.9}
-
-test worst-empty {no figures fail} -body {
-    measure::worst {}
-} -returnCodes error -result {no figures to choose from}
-
 test nearest-orders {the code nearest 200 ns in either order} -body {
     list [measure::nearest {160 186 216 250} 200] [measure::nearest {250 216 186 160} 200]
 } -result {{1 186} {2 186}}
-
-test farthest-orders {the figure farthest from a target in either order} -body {
-    list [measure::farthest {1 -3 2} 0] [measure::farthest {2 -3 1} 0]
-} -result {{1 -3} {1 -3}}
 
 test values-good {name = number lines of a log} -body {
     measure::values "noise\nenc_fc = 1.25e-01\nGAIN = 2" {enc_fc gain}
