@@ -41,7 +41,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 584 s at typical in CI.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 654 s at typical in CI, and the whole CI run 20 minutes.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium

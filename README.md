@@ -88,16 +88,16 @@ Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshun
 
 ## Run times
 
-The CI run took 21 minutes on 8 cores, of which `signoff run` took 15 minutes and the Tcl tests about 5. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
+The CI run of 2026-12-23 took 20 minutes (1211 s) on 8 cores: 16 minutes for `signoff run` and 4 for the Tcl tests, of which the trim search on the three Rp copies takes almost all. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
 
 | bench | time at typical |
 |---|---|
-| pulse (six transients) | 133 s |
-| noise (one transient and .noise) | 47 s |
-| power | 47 s |
-| loop, for each Cdet | 85 to 90 s |
+| pulse (six transients) | 171 s |
+| noise (one transient and .noise) | 51 s |
+| power | 58 s |
+| loop, for each Cdet | 88 to 97 s |
 | startup, for each ramp | 2 s |
-| trim (peaking-time code, four search runs, 19 measuring runs) | 584 s |
-| trim_mismatch, for each of 8 samples | 281 to 449 s |
+| trim (peaking-time code, four search runs, 19 measuring runs) | 654 s |
+| trim_mismatch, for each of 8 samples | 276 to 446 s |
 
-The linearity bench runs at the slow corner only.
+The linearity bench runs at the slow corner only, where it took 297 s.
