@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim oppoint clean
+.PHONY: all build check signoff tests characterise trim oppoint leakage clean
 
 all: build
 
@@ -32,6 +32,10 @@ tests:
 # every bench at the typical corner
 characterise:
 	$(SIGNOFF) sim signoff/afe.toml pulse noise power linearity loop startup trim --corner typical
+
+# detector leakage beyond the 20 nA that the fast corner carries
+leakage:
+	$(SIGNOFF) sim signoff/afe.toml pulse --corner fast --at leakage=5e-8,1e-7 --out build/signoff/leakage
 
 trim: build
 	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim

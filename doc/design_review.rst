@@ -51,7 +51,7 @@ The plan of the front end was reviewed against the specification before any circ
      - In high gain at 70 C the detector's leakage can exceed what one Rf unit carries, and no bench carried leakage.
      - medium
      - Leakage is a corner parameter (1 nA typical, 0.1 nA slow, 20 nA fast) in every bench's detector.
-     - Pulse and trim benches at the fast corner run with 20 nA (CI run). The run at 50 and 100 nA: open (leakage_sweep).
+     - Pulse and trim benches at the fast corner run with 20 nA (CI run). ``make leakage`` runs the pulse bench at the fast corner with more: at 50 nA the high gain is 1.96 mV/fC and the ratio 19.24, and at 100 nA the single Rf unit of the high gain saturates, so the high gain gives 0.012 mV/fC while the low gain is unchanged (run of 2026-12-23). 20 nA stays the supported figure.
    * - DR9
      - A gain change injected a false event of 60 to 90% of full scale, and the compensation changed after the slices.
      - medium

@@ -51,7 +51,7 @@ The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at sl
 | peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-Digital inputs are CMOS levels of vdd. Detector leakage is carried by Rf, up to 20 nA at 70 C.
+Digital inputs are CMOS levels of vdd. Detector leakage is carried by Rf, up to 20 nA at 70 C. At 100 nA the one Rf unit of the high gain saturates and the high gain stops working (`make leakage`, which exits non-zero because of it).
 
 ## Blocks
 
@@ -74,7 +74,7 @@ The preamp and the shaper bring out both sides of their loop (pre and fb, sum an
 
 Two commands do all of the set-up and the work. `make characterise` runs every bench at the typical corner and prints its figures. `make check` is the test command: it runs `signoff run` whole on every configuration in `signoff/` and then the Tcl tests, and prints the list of open items. `.ci/run` installs what the tests use and calls `make check`.
 
-`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make oppoint` writes `doc/oppoint.rst` again.
+`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage.
 
 ## Sign-off
 
