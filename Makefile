@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim oppoint leakage clean
+.PHONY: all build check signoff tests characterise trim oppoint leakage gain-toggle clean
 
 all: build
 
@@ -36,6 +36,10 @@ characterise:
 # detector leakage beyond the 20 nA that the fast corner carries
 leakage:
 	$(SIGNOFF) sim signoff/afe.toml pulse --corner fast --at leakage=5e-8,1e-7 --out build/signoff/leakage
+
+# false charge of a gain change at idle and after a full-scale pulse
+gain-toggle:
+	$(SIGNOFF) sim signoff/afe.toml gain_toggle --corner slow,fast --out build/signoff/gain_toggle
 
 trim: build
 	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim

@@ -27,3 +27,8 @@ Start device that is never needed
 ---------------------------------
 
 With the start device of the bias generator left out, the start-up bench still settles in under 0.2 us at every corner. Displacement current during the supply ramp lifts the loop, whose gain from the zero-current state is above one in the models. The fault is kept as a listed miss. A start device wired to the wrong node, which holds the loop in its zero state, is caught by the 1 ms ramp.
+
+Kick of the low-gain compensation
+---------------------------------
+
+A change from high to low gain at idle sends pre 0.48 V up for 40 ns, and out dips by 61 mV at typical, 699 fC at the low gain. The 4.7 pF low-gain compensation capacitor hangs from the high-impedance node with its other plate floating while its switch to vdd is open, and the operating point leaves that plate at 0.8 V. When the switch closes, the plate jumps to vdd and the capacitor kicks the node. This is not mended yet. The open plate must be held near vdd while the switch is open, by a path weak enough to leave the high-gain loop as it is.
