@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim oppoint leakage gain-toggle clean
+.PHONY: all build check signoff tests characterise trim oppoint leakage gain-toggle crossings clean
 
 all: build
 
@@ -40,6 +40,11 @@ leakage:
 # false charge of a gain change at idle and after a full-scale pulse
 gain-toggle:
 	$(SIGNOFF) sim signoff/afe.toml gain_toggle --corner slow,fast --out build/signoff/gain_toggle
+
+# crossings of the supply, temperature and passive ranges, outside CI
+crossings:
+	$(SIGNOFF) sim runs/crossings.toml pulse loop startup linearity -j 6 --out build/signoff/crossings \
+		--corner fast_low_supply,slow_fast_passives,fast_slow_passives
 
 trim: build
 	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim

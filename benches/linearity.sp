@@ -10,6 +10,7 @@ let points = 10
 let charges = 0.2e-12 + (3.8e-12 / 9) * vector(10)
 let amplitude = vector(10)
 let lowest_x = vector(10)
+let lowest_drive = vector(10)
 let index = 0
 while index < points
   let charge = charges[index]
@@ -20,8 +21,10 @@ while index < points
   meas tran highest max v(out) from=0.3u to=2u
   meas tran x_rest avg v(xafe.x) from=0.1u to=0.28u
   meas tran x_lowest min v(xafe.x) from=0.3u to=2u
+  meas tran drive_lowest min v(xafe.xcore.xpreamp.xamp.drive) from=0.3u to=2u
   let amplitude[index] = highest - rest
   let lowest_x[index] = x_rest - x_lowest
+  let lowest_drive[index] = drive_lowest
   let index = index + 1
 end
 
@@ -38,4 +41,6 @@ let full_scale_mv = 1e3 * full_scale
 echo "inl_pct = $&inl_pct"
 echo "full_scale_mv = $&full_scale_mv"
 echo "x_step_mv = $&x_step_mv"
+let drive_lowest_v = vecmin(lowest_drive)
+echo "drive_lowest_v = $&drive_lowest_v"
 .endc

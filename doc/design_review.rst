@@ -21,7 +21,7 @@ The plan of the front end was reviewed against the specification before any circ
      - With slow transistors and fast capacitors the preamp's high-impedance node fell below what its cascode and sink need at full scale.
      - high
      - Follower source-gate voltage at most 0.75 V at slow, cascode and sink headroom kept as a recorded run.
-     - Linearity at that crossing: open (crossings). The follower's source-gate voltage is 0.725 V at slow in the preamp's own run. The fold node sits at 0.375 V, so the node needs about 0.6 V, not the 0.25 V of the plan.
+     - ``make crossings`` runs the linearity bench there (run of 2026-12-23): at 4 pC drive falls to 0.43 V, while the fold node sits near 0.4 V, so the NMOS cascode leaves saturation at full scale. The INL is still 0.24%, and 0.21 to 0.25% at the other crossings. The cascode's headroom is open (preamp_drive_headroom).
    * - DR3
      - In low gain at the slow corner the feedback units with wells at vdd saturated below the mean current of a 500 kHz train of 2 pC.
      - high
