@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first transistor-level front end was built, with its cause and its fix. Figures are from the schematic at the typical corner unless a note says otherwise.
+Each failure met while the first transistor-level front end was built, with its cause and its fix. Figures are from ``signoff sim`` runs of the bench named in each note on the schematic at the typical corner, made while the fault was present on 2026-12-23, unless a note says otherwise.
 
 High gain low and nonlinear
 ---------------------------
