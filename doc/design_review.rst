@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` runs it on a clean clone, last on 2026-12-23, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
+The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` ran it on a clean clone of commit 741a3f3 on 2026-12-23, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan of the front end was reviewed against the specification before any circ
      - The bandwidth target forced an input device of 26 pF, which pulled the fold pole down and the low-gain phase margin to 22 to 34 degrees.
      - high
      - Input device near inversion coefficient 0.3 with a PMOS cascode, 150 uA cascode branch, phase margin of at least 45 degrees.
-     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (CI run). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles are not printed yet.
+     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (CI run). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles and the noise shares are not printed yet, which is open (loop_poles).
    * - DR6
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 654 s at typical in CI, and the whole CI run 20 minutes.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: trim.tcl trim|bench|mismatch|resolution ?-option value ...?
+# usage: trim.tcl trim|bench|mismatch ?-option value ...?
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 

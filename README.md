@@ -17,7 +17,7 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 741a3f3 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at sl
 |---|---|---|
 | in | analog input | detector anode, rests at vdd less one PMOS source-gate voltage (2.66 V at typical) |
 | test | analog input | test charge through an on-chip 1 pF MIM capacitor (2 pC for a 2 V step) |
-| out | analog output | positive pulse on a baseline 0.48 V below in, 1.8 mV/fC in high gain, load up to 2 pF |
+| out | analog output | positive pulse on a baseline 0.48 V below in, 1.76 mV/fC in high gain at typical, load up to 2 pF |
 | high_gain | digital input | 1 selects 200 fF and 5 Mohm, 0 selects 4 pF and 250 kohm |
 | pzc_trim[3:0] | digital input | Rp gate offset, offset binary, about 1% of Rp a step, code 8 gives none |
 | peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
@@ -88,16 +88,16 @@ Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshun
 
 ## Run times
 
-The CI run of 2026-12-23 took 20 minutes (1211 s) on 8 cores: 16 minutes for `signoff run` and 4 for the Tcl tests, of which the trim search on the three Rp copies takes almost all. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
+The CI run of 2026-12-23 (commit 741a3f3) took 19 minutes (1161 s) on 8 cores: 15 minutes for `signoff run` and 4.5 for the Tcl tests, of which the trim search on the three Rp copies takes almost all. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
 
 | bench | time at typical |
 |---|---|
-| pulse (six transients) | 171 s |
-| noise (one transient and .noise) | 51 s |
-| power | 58 s |
-| loop, for each Cdet | 88 to 97 s |
+| pulse (six transients) | 142 s |
+| noise (one transient and .noise) | 42 s |
+| power | 56 s |
+| loop, for each Cdet | 97 s |
 | startup, for each ramp | 2 s |
-| trim (peaking-time code, four search runs, 19 measuring runs) | 654 s |
-| trim_mismatch, for each of 8 samples | 276 to 446 s |
+| trim (peaking-time code, four search runs, 19 measuring runs) | 586 s |
+| trim_mismatch, for each of 8 samples | 270 to 424 s |
 
-The linearity bench runs at the slow corner only, where it took 297 s.
+The linearity bench runs at the slow corner only, where it took 249 s.
