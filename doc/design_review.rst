@@ -56,7 +56,7 @@ The plan of the front end was reviewed against the specification before any circ
      - A gain change injected a false event of 60 to 90% of full scale, and the compensation changed after the slices.
      - medium
      - Slice switches on the pre side, unused Cf plates held at a copy of the in level, compensation switched make-before-break.
-     - ``make gain-toggle`` runs ``benches/gain_toggle.sp`` at slow and fast and prints out's largest departure from the same run without the change, as charge at the new gain (run of 2026-12-23). Going to high gain at idle gives 4.4 fC (slow) and 11.8 fC (fast). Going to low gain at idle gives 829 and 399 fC, because the low-gain compensation capacitor's open plate floats at 0.8 V and kicks the high-impedance node when its switch closes, which is open (gain_toggle_kick). After a full-scale pulse the change moves pre by most of the pulse's step, 1.7 to 3.9 pC in low gain and 0.15 to 0.44 pC in high gain, so the gain must not change within about 3 us of a pulse.
+     - ``make gain-toggle`` runs ``benches/gain_toggle.sp`` at slow and fast and prints out's largest departure from the same run without the change, as charge at the new gain, converted with the typical gains of 1.76 and 0.092 mV/fC, so the slow and fast figures are within about 10% (run of 2026-12-23, schematic). Going to high gain at idle gives 4.4 fC (slow) and 11.8 fC (fast). Going to low gain at idle gives 829 and 399 fC, because the low-gain compensation capacitor's open plate floats at 0.8 V and kicks the high-impedance node when its switch closes, which is open (gain_toggle_kick). After a full-scale pulse the change moves pre by most of the pulse's step, 1.7 to 3.9 pC in low gain and 0.15 to 0.44 pC in high gain, so the gain must not change within about 3 us of a pulse.
    * - DR10
      - The peaking-time adjust of about 8% a step could not bring the slow corner back inside 240 ns.
      - medium

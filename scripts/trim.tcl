@@ -206,7 +206,6 @@ proc trim::simulate {name cases stop step} {
 
 # peaking-time code: low gain, half scale through the test input, Cdet 20 pF
 proc trim::pick_peak {} {
-    variable train
     set cases {}
     foreach code {0 1 2 3} {
         lappend cases [dict create peak_code $code gain 0 test_step 2.0 test_t0 0.5e-6 test_count 1]
@@ -257,16 +256,14 @@ proc trim::search {peak} {
 proc trim::pulse_cases {peak code} {
     variable full_scale
     set cases {}
-    set labels {}
     foreach {gain scale} $full_scale {
         foreach fraction {0.1 0.8} {
             foreach cdet {10e-12 30e-12} {
                 lappend cases [dict create gain $gain peak_code $peak pzc_code $code cdet $cdet q [expr {$fraction * $scale}]]
-                lappend labels "[expr {$gain ? "high" : "low"}] gain, [expr {round(100 * $fraction)}]% of full scale, Cdet [expr {round($cdet * 1e12)}] pF"
             }
         }
     }
-    return [list $cases $labels]
+    return $cases
 }
 
 proc trim::undershoots {waves} {
@@ -298,8 +295,8 @@ proc trim::bench {} {
     set peaking [start peaking [list \
         [dict create gain 1 peak_code $peak pzc_code $code q 100e-15] \
         [dict create gain 0 peak_code $peak pzc_code $code q 2e-12]] 3e-6 5e-9]
-    lassign [pulse_cases $peak $code] trimmed labels
-    lassign [pulse_cases $peak 8] untrimmed
+    set trimmed [pulse_cases $peak $code]
+    set untrimmed [pulse_cases $peak 8]
     set after [start trimmed $trimmed 6.3e-6 10e-9]
     set before [start untrimmed $untrimmed 6.3e-6 10e-9]
     # levels that the train reaches, and how far the gate lines move under it
@@ -317,7 +314,7 @@ proc trim::bench {} {
         set baseline [measure::mean $wave 0.1e-6 0.28e-6]
         report peaking_time_ns [expr {1e9 * ([dict get [measure::pulse $wave $baseline 0.3e-6 3e-6] peak_time] - 0.306e-6)}]
     }
-    foreach figure [undershoots [finish $after]] label $labels {
+    foreach figure [undershoots [finish $after]] {
         report undershoot_pct $figure
     }
     foreach figure [undershoots [finish $before]] {
