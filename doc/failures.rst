@@ -32,3 +32,8 @@ Kick of the low-gain compensation
 ---------------------------------
 
 A change from high to low gain at idle sends pre 0.48 V up for 40 ns, and out dips by 61 mV at typical, 699 fC at the low gain. The 4.7 pF low-gain compensation capacitor hangs from the high-impedance node with its other plate floating while its switch to vdd is open, and the operating point leaves that plate at 0.8 V. When the switch closes, the plate jumps to vdd and the capacitor kicks the node. This is not mended yet. The open plate must be held near vdd while the switch is open, by a path weak enough to leave the high-gain loop as it is.
+
+Start-up bench that voided its own run
+--------------------------------------
+
+When the operating point of the start-up bench fell into the zero-current state, the bench printed a line starting with "error:", which the sign-off tool reads as a simulator error, so the run gave no value instead of a failing figure, and the wrong-node fault was not counted as caught. The operating point is now steered with every node of the loop set near its live level, and a dead operating point is reported as a settling time of the whole run.
