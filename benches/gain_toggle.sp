@@ -1,15 +1,16 @@
-* false charge of a gain change, at idle and after a full-scale pulse
+* false charge and settling of a gain change at idle
 .include ../cells/core.spice
 .include ../cells/afe.spice
 
-.param q=0 gain=1 toggle_time=100u
+.param gain=1 toggle_time=1u
+.param q=100f pulse_time=10u
 .param cdet=20p pzc_code=8 peak_code=1
 
 xafe vdd 0 in test out hg pzc3 pzc2 pzc1 pzc0 peak1 peak0 afe
 vdd vdd 0 {vdd}
 
-* detector
-idet 0 in pulse(0 {q/10n} 0.3u 2n 2n 8n 100u 1)
+* detector with a half-scale pulse of the new gain long after the change
+idet 0 in pulse(0 {q/10n} {pulse_time} 2n 2n 8n 100u 1)
 ileak 0 in {leakage}
 cdet in 0 {cdet}
 
@@ -28,46 +29,53 @@ rhg hg_source hg 1k
 cout out 0 2p
 
 .control
-* each case against the same pulse with no gain change, on one time grid
-* charges: 200 fC is full scale in high gain and 4 pC in low gain
-compose charges values 0 0 200f 200f 4p 4p
-compose gains values 1 0 1 1 0 0
-compose times values 0.8u 0.8u 0.8u 2.3u 0.8u 2.3u
-* out per fC after the change, low gain after leaving high gain and the reverse
-compose volts_per_fc values 0.092m 1.76m 0.092m 0.092m 1.76m 1.76m
-let event_fc = vector(6)
+save v(out)
+
+* from high gain to low, then back, each with the pulse that gives the new gain
+* charges are half the new gain's full scale of 4 pC or 200 fC
+compose starts values 1 0
+compose charges values 2p 100f
+let event_fc = vector(2)
+let settle_us = vector(2)
 let index = 0
-while index < 6
+while index < 2
+  let start = starts[index]
   let charge = charges[index]
-  let level = gains[index]
-  let when = times[index]
+  alterparam gain = $&start
   alterparam q = $&charge
-  alterparam gain = $&level
-  alterparam toggle_time = 100u
   reset
-  tran 5n 6u
-  linearize v(out)
-  let reference = v(out)
-  set reference_run = $curplot
-  alterparam toggle_time = $&when
-  reset
-  tran 5n 6u
-  linearize v(out)
-  let difference = abs(v(out) - {$reference_run}.reference)
-  let after = time ge when
-  let event_fc[index] = vecmax(difference * after) / volts_per_fc[index]
+  tran 5n 12u
+  let baseline = 0
+  let highest = -1
+
+  * settled baseline before the pulse, and the new gain from the pulse
+  meas tran baseline avg v(out) from=9.5u to=9.95u
+  meas tran highest max v(out) from=10u to=12u
+  let volts_per_fc = (highest - baseline) / (charge * 1e15)
+  if volts_per_fc <= 0
+    echo "the calibration pulse gave no output, so the run has no gain to convert with"
+    let volts_per_fc = 1e-30
+  end
+
+  * largest departure after the change, and the last time out lies outside 1% of full scale
+  let after = (time ge 1u) * (time le 9.95u)
+  let departure = abs(v(out) - baseline)
+  let event_fc[index] = vecmax(departure * after) / volts_per_fc
+  let full_scale = volts_per_fc * 2 * charge * 1e15
+  let outside = (departure gt 0.01 * full_scale) * after
+  let settle_us[index] = 1e6 * (vecmax(time * outside) - 1u)
+  if settle_us[index] < 0
+    let settle_us[index] = 0
+  end
   let index = index + 1
 end
+
 let idle_to_low_fc = event_fc[0]
 let idle_to_high_fc = event_fc[1]
-let full_scale_to_low_05_fc = event_fc[2]
-let full_scale_to_low_2_fc = event_fc[3]
-let full_scale_to_high_05_fc = event_fc[4]
-let full_scale_to_high_2_fc = event_fc[5]
+let settle_to_low_us = settle_us[0]
+let settle_to_high_us = settle_us[1]
 echo "idle_to_low_fc = $&idle_to_low_fc"
 echo "idle_to_high_fc = $&idle_to_high_fc"
-echo "full_scale_to_low_05_fc = $&full_scale_to_low_05_fc"
-echo "full_scale_to_low_2_fc = $&full_scale_to_low_2_fc"
-echo "full_scale_to_high_05_fc = $&full_scale_to_high_05_fc"
-echo "full_scale_to_high_2_fc = $&full_scale_to_high_2_fc"
+echo "settle_to_low_us = $&settle_to_low_us"
+echo "settle_to_high_us = $&settle_to_high_us"
 .endc

@@ -8,19 +8,44 @@
 .param test_step=0 test_t0=1u test_hold=4u test_fall=6u test_period=14u test_count=1
 
 .control
-* gain for a known charge
-tran 5n 3u
-meas tran rest avg v(out) from=0.1u to=0.28u
-meas tran highest max v(out) from=0.3u to=2u
-let volts_per_fc = (highest - rest) / 100
-set volts_per_fc = "$&volts_per_fc"
+* at three detector capacitances, each with its own gain for a known charge
+compose detectors values 10p 20p 30p
+let enc = vector(3)
+let index = 0
+while index < 3
+  let detector = detectors[index]
+  alterparam cdet = $&detector
+  reset
+  tran 5n 3u
+  let rest = 0
+  let highest = -1
+  meas tran rest avg v(out) from=0.1u to=0.28u
+  meas tran highest max v(out) from=0.3u to=2u
+  let volts_per_fc = (highest - rest) / 100
+  set volts_per_fc = "$&volts_per_fc"
 
-* output noise over the shaper's band and well beyond it
-noise v(out) idet dec 20 1k 1g
-let output_uv = 1e6 * onoise_total
-let enc_fc = onoise_total / $volts_per_fc
+  * output noise over the shaper's band and well beyond it
+  noise v(out) idet dec 20 1k 1g
+  let enc[index] = onoise_total / $volts_per_fc
+  if $volts_per_fc <= 0
+    echo "the pulse gave no output at cdet $&detector"
+    let enc[index] = 1e3
+  end
+  let index = index + 1
+end
+
+* enc squared is s^2 (cdet + cin)^2 + p^2, a parabola in cdet through the three points (cdet in pF)
+let squares = enc * enc
+let curvature = ((squares[2] - squares[1]) - (squares[1] - squares[0])) / 200
+let slope = (squares[1] - squares[0] - 300 * curvature) / 10
+let input_capacitance_pf = slope / (2 * curvature)
+let enc_fc = enc[1]
+let enc_10p_fc = enc[0]
+let enc_30p_fc = enc[2]
 let enc_electrons = enc_fc * 6241.5
-echo "output_noise_uv = $&output_uv"
 echo "enc_fc = $&enc_fc"
+echo "enc_10p_fc = $&enc_10p_fc"
+echo "enc_30p_fc = $&enc_30p_fc"
 echo "enc_electrons = $&enc_electrons"
+echo "input_capacitance_pf = $&input_capacitance_pf"
 .endc

@@ -22,8 +22,8 @@ XC9 vbn vss cap_cmim w=63.5u l=63.5u
 XC10 vbn vss cap_cmim w=63.5u l=63.5u
 * load reference, 10 uA at the load density
 XMB2 vbp_ref vbp_ref vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* 0.68 V below the load reference leaves 0.6 V across the load
-XR3 vbp_ref vcp vss rppd w=0.5u l=130u b=0
+* 0.5 V below the load reference leaves 0.62 V across the load and 0.2 V of margin on its cascode at the fast corner
+XR3 vbp_ref vcp vss rppd w=0.5u l=95u b=0
 * copy of the sink reference
 XMB3 vcp nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
 * load gate filter
@@ -52,8 +52,8 @@ XM2 fold vcp1 casc1 vdd sg13_hv_pmos w=400u l=0.5u ng=40 as=81.8p ad=76p ps=56.3
 XM3 fold vbn vss vss sg13_hv_nmos w=880u l=4u ng=88 as=173p ad=167.2p ps=74.6u pd=33.44u
 * 150 uA, gm/gds near 250 sets most of the dc gain
 XM4 drive ibias fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
-* half the load length for a 0.3 V saturation voltage
-XM6 drive vcp load vdd sg13_hv_pmos w=60u l=1u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
+* wide for a 0.2 V saturation voltage, so it stays saturated at the fast corner and keeps the gain there
+XM6 drive vcp load vdd sg13_hv_pmos w=200u l=1u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * 150 uA at gm/id 3.4 keeps its noise share near 3%
 XM5 load vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
 
@@ -67,8 +67,11 @@ XM8 out vbp_ref vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=21p ad=15.2p ps=44.2u pd
 XC7 drive vss cap_cmim w=8u l=8u
 * low-gain compensation
 XC6 drive comp cap_cmim w=56u l=56u
-* on resistance small against 4.7 pF. when open, comp follows drive down and nothing clamps in high gain
+* on resistance small against 4.7 pF
 XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* holds comp at vdd while the switch is open, so closing it kicks nothing
+* 4.5 Mohm at rest puts the 4.7 pF corner at 7.5 kHz, far below the high-gain crossover
+XM10 comp vbp_ref vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * wire load, estimated
 XCW1 out vss cparasitic c=30f

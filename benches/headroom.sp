@@ -1,0 +1,80 @@
+* headroom of the preamp fold stack at full scale
+.include fixture.spice
+
+.param q=200f t0=0.3u period=10u count=1 cdet=30p gain=1 pzc_code=8 peak_code=1
+.param test_step=0 test_t0=1u test_hold=4u test_fall=6u test_period=14u test_count=1
+
+.control
+* vdss is the saturation voltage that the psp model computes at each time point
+save v(xafe.xcore.xpreamp.xamp.fold) v(xafe.xcore.xpreamp.xamp.drive) v(xafe.pre)
+save @n.xafe.xcore.xpreamp.xamp.xm3.nsg13_hv_nmos[vdss]
+save @n.xafe.xcore.xpreamp.xamp.xm4.nsg13_hv_nmos[vdss]
+
+* full scale in each gain, high gain on the largest detector
+compose charges values 200f 4p
+compose gains values 1 0
+compose detectors values 30p 20p
+let sink_margin = vector(2)
+let cascode_margin = vector(2)
+let drive_lowest = vector(2)
+let rise_ns = vector(2)
+let index = 0
+while index < 2
+  let charge = charges[index]
+  let level = gains[index]
+  let detector = detectors[index]
+  alterparam q = $&charge
+  alterparam gain = $&level
+  alterparam cdet = $&detector
+  reset
+  tran 1n 1.5u
+
+  * least margin over the whole run, rest included
+  let fold = v(xafe.xcore.xpreamp.xamp.fold)
+  let drive = v(xafe.xcore.xpreamp.xamp.drive)
+  let sink_margin[index] = vecmin(fold - @n.xafe.xcore.xpreamp.xamp.xm3.nsg13_hv_nmos[vdss])
+  let cascode_margin[index] = vecmin(drive - fold - @n.xafe.xcore.xpreamp.xamp.xm4.nsg13_hv_nmos[vdss])
+  let drive_lowest[index] = vecmin(drive)
+
+  * 10 to 90% fall of pre
+  let pre_rest = v(xafe.pre)[0]
+  let pre_step = pre_rest - vecmin(v(xafe.pre))
+  let level_10 = pre_rest - 0.1 * pre_step
+  let level_90 = pre_rest - 0.9 * pre_step
+  let fall_10 = -1
+  let fall_90 = -1
+  meas tran fall_10 when v(xafe.pre)=$&level_10 fall=1
+  meas tran fall_90 when v(xafe.pre)=$&level_90 fall=1
+  let rise_ns[index] = 1e9 * (fall_90 - fall_10)
+  if fall_10 < 0
+    let rise_ns[index] = 1e9
+  end
+  let index = index + 1
+end
+
+let sink_high_mv = 1e3 * sink_margin[0]
+let sink_low_mv = 1e3 * sink_margin[1]
+let cascode_high_mv = 1e3 * cascode_margin[0]
+let cascode_low_mv = 1e3 * cascode_margin[1]
+let both = vector(4)
+let both[0] = sink_high_mv
+let both[1] = sink_low_mv
+let both[2] = cascode_high_mv
+let both[3] = cascode_low_mv
+let fold_margin_mv = vecmin(both)
+let drive_lowest_v = vecmin(drive_lowest)
+let drive_lowest_high_v = drive_lowest[0]
+let drive_lowest_low_v = drive_lowest[1]
+echo "sink_margin_high_mv = $&sink_high_mv"
+echo "sink_margin_low_mv = $&sink_low_mv"
+echo "cascode_margin_high_mv = $&cascode_high_mv"
+echo "cascode_margin_low_mv = $&cascode_low_mv"
+echo "fold_margin_mv = $&fold_margin_mv"
+echo "drive_lowest_high_v = $&drive_lowest_high_v"
+echo "drive_lowest_low_v = $&drive_lowest_low_v"
+echo "drive_lowest_v = $&drive_lowest_v"
+let rise_time_high_ns = rise_ns[0]
+let rise_time_low_ns = rise_ns[1]
+echo "rise_time_high_ns = $&rise_time_high_ns"
+echo "rise_time_low_ns = $&rise_time_low_ns"
+.endc
