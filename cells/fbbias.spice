@@ -37,21 +37,21 @@ XC2 vhold vss cap_cmim w=57.7u l=57.7u
 XC3 vhold vss cap_cmim w=57.7u l=57.7u
 
 * rf replica
-* four diode-connected units at 62 nA each give 5 Mohm a unit at typical
+* four diode-connected units at 170 nA each give 2.5 Mohm a unit and 1.1 V of overdrive at slow
 xrep1 vwell gate_replica gate_replica vwell vss rf_unit
 xrep2 vwell gate_replica gate_replica vwell vss rf_unit
 xrep3 vwell gate_replica gate_replica vwell vss rf_unit
 xrep4 vwell gate_replica gate_replica vwell vss rf_unit
-XM9 gate_replica ibias vss vss sg13_hv_nmos w=1u l=8.15u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM9 gate_replica ibias vss vss sg13_hv_nmos w=2u l=5.9u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * returns the replica current to vwell, so the well buffer carries no dc load
-XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=3u l=8u ng=3 as=0.86p ad=0.86p ps=5.72u pd=5.72u
+XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=7.6u l=8u ng=3 as=2.18p ad=2.18p ps=11.86u pd=11.86u
 
 * tail bias
 XM11 tail_bias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM12 tail_bias tail_bias vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * gate line buffer
-* keeps the 8 pF of rf gate decoupling off the replica node
+* keeps the gate feeds of the rf units off the replica node
 XM13 line_tail tail_bias vdd vdd sg13_hv_pmos w=10u l=4u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM14 line_mirror gate_replica line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM15 vgf vgf line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
@@ -68,8 +68,8 @@ XM22 offset_base offset_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1
 XC1 offset_base vss cap_cmim w=25.8u l=25.8u
 
 * offset resistor
-* 83 kohm and the buffer output resistance turn a 90 nA step into about 10 mV, 1% of rp
-XR1 vgp offset_base vss rppd w=0.5u l=160u b=0
+* 135 kohm and the buffer output resistance turn a 90 nA step into 15 mV, 1% of rp
+XR1 vgp offset_base vss rppd w=0.5u l=261u b=0
 * takes out eight steps, so code 8 gives no offset
 XM23 vgp ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
 

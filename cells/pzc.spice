@@ -3,7 +3,7 @@
 .subckt pzc pre x vgp vwell vss
 
 * rp
-* ten feedback units on vgp make 500 kohm, so rp cp equals rf cf
+* ten feedback units on vgp make 254 kohm, so rp cp equals rf cf
 xrp1 pre x vgp vwell vss rf_unit
 xrp2 pre x vgp vwell vss rf_unit
 xrp3 pre x vgp vwell vss rf_unit
@@ -29,8 +29,8 @@ XCP9 x pre cap_cmim w=11.5u l=11.5u
 XCP10 x pre cap_cmim w=11.5u l=11.5u
 
 * cx
-* 1.62 pF plus the rp channel and rs substrate capacitance make about 2 pF at x, which halves its excursion
-XCX1 x vss cap_cmim w=32.8u l=32.8u
+* 1.70 pF with the rp channels, the rs strip and the wire make 2.0 pF at x, which halves its excursion
+XCX1 x vss cap_cmim w=33.6u l=33.6u
 
 * wire load, x runs from the core array to the shaper
 XCW1 x vss cparasitic c=30f

@@ -34,31 +34,32 @@ XMF vss hz out out sg13_hv_pmos w=100u l=0.4u ng=10 as=24.8p ad=19p ps=44.96u pd
 XMFS out pbias vdd vdd sg13_hv_pmos w=120u l=1u ng=12 as=28.6p ad=22.8p ps=45.72u pd=4.56u
 
 * rs
-* taps of 43.5, 51.3, 60.5 and 71.4 kohm, switch included, scale rp || rs by 0.80, 0.93, 1.08 and 1.25
-XRS1 x rs1 vss rppd w=1u l=40.782u b=0
-XRS2 rs1 rs2 vss rppd w=1u l=40.782u b=0
-XRS3 rs2 rs3 vss rppd w=1u l=40.782u b=0
-XRS4 rs3 ts0 vss rppd w=1u l=40.782u b=0
-XRS5 ts0 ts1 vss rppd w=1u l=30.048u b=0
-XRS6 ts1 ts2 vss rppd w=1u l=35.812u b=0
-XRS7 ts2 ts3 vss rppd w=1u l=42.119u b=0
+* taps of 46.3, 56.4, 68.0 and 81.1 kohm, switch included, scale rp || rs by 0.80, 0.93, 1.08 and 1.25
+XRS1 x rs1 vss rppd w=1u l=43.51u b=0
+XRS2 rs1 rs2 vss rppd w=1u l=43.51u b=0
+XRS3 rs2 rs3 vss rppd w=1u l=43.51u b=0
+XRS4 rs3 ts0 vss rppd w=1u l=43.51u b=0
+XRS5 ts0 ts1 vss rppd w=1u l=38.70u b=0
+XRS6 ts1 ts2 vss rppd w=1u l=45.12u b=0
+XRS7 ts2 ts3 vss rppd w=1u l=50.37u b=0
 
 * ri and ci
-* taps of 0.80, 0.93, 1.08 and 1.25 times 106 kohm, switch included, give 1.8 mV/fC
-* eight 210 fF units make ri ci equal to the cr constant at each tap
-XRI1 out ri1 vss rppd w=1u l=46.136u b=0
-XRI2 ri1 ri2 vss rppd w=1u l=46.136u b=0
-XRI3 ri2 ri3 vss rppd w=1u l=46.136u b=0
-XRI4 ri3 ri4 vss rppd w=1u l=46.136u b=0
-XRI5 ri4 ri5 vss rppd w=1u l=46.136u b=0
-XRI6 ri5 ri6 vss rppd w=1u l=46.136u b=0
-XRI7 ri6 ti0 vss rppd w=1u l=46.136u b=0
-XRI8 ti0 ri8 vss rppd w=1u l=26.53u b=0
-XRI9 ri8 ti1 vss rppd w=1u l=26.53u b=0
-XRI10 ti1 ri10 vss rppd w=1u l=30.654u b=0
-XRI11 ri10 ti2 vss rppd w=1u l=30.654u b=0
-XRI12 ti2 ri12 vss rppd w=1u l=34.777u b=0
-XRI13 ri12 ti3 vss rppd w=1u l=34.777u b=0
+* taps of 0.80, 0.93, 1.08 and 1.25 times 119 kohm, switch included, give 1.8 mV/fC
+* seven 210 fF units and 0.2 pF of tap chain make ri ci equal to the cr constant within 2% at codes 1 and 2
+XRI1 out ri1 vss rppd w=1u l=45.49u b=0
+XRI2 ri1 ri2 vss rppd w=1u l=45.49u b=0
+XRI3 ri2 ri3 vss rppd w=1u l=45.49u b=0
+XRI4 ri3 ri4 vss rppd w=1u l=45.49u b=0
+XRI5 ri4 ri5 vss rppd w=1u l=45.49u b=0
+XRI6 ri5 ri6 vss rppd w=1u l=45.49u b=0
+XRI7 ri6 ri7 vss rppd w=1u l=45.49u b=0
+XRI8 ri7 ti0 vss rppd w=1u l=45.49u b=0
+XRI9 ti0 ri9 vss rppd w=1u l=29.93u b=0
+XRI10 ri9 ti1 vss rppd w=1u l=29.93u b=0
+XRI11 ti1 ri11 vss rppd w=1u l=34.65u b=0
+XRI12 ri11 ti2 vss rppd w=1u l=34.65u b=0
+XRI13 ti2 ri13 vss rppd w=1u l=39.21u b=0
+XRI14 ri13 ti3 vss rppd w=1u l=39.21u b=0
 XCI1 sum out cap_cmim w=11.796u l=11.796u
 XCI2 sum out cap_cmim w=11.796u l=11.796u
 XCI3 sum out cap_cmim w=11.796u l=11.796u
@@ -66,22 +67,21 @@ XCI4 sum out cap_cmim w=11.796u l=11.796u
 XCI5 sum out cap_cmim w=11.796u l=11.796u
 XCI6 sum out cap_cmim w=11.796u l=11.796u
 XCI7 sum out cap_cmim w=11.796u l=11.796u
-XCI8 sum out cap_cmim w=11.796u l=11.796u
 
 * baseline current
-* the input source-gate voltage across 133 kohm gives 4.7 uA, so out rests 0.5 V below sum
-XRB1 vdd rb1 vss rppd w=1u l=42.869u b=0
-XRB2 rb1 rb2 vss rppd w=1u l=42.869u b=0
-XRB3 rb2 rb3 vss rppd w=1u l=42.869u b=0
-XRB4 rb3 rb4 vss rppd w=1u l=42.869u b=0
-XRB5 rb4 rb5 vss rppd w=1u l=42.869u b=0
-XRB6 rb5 rb6 vss rppd w=1u l=42.869u b=0
-XRB7 rb6 rb7 vss rppd w=1u l=42.869u b=0
-XRB8 rb7 rb8 vss rppd w=1u l=42.869u b=0
-XRB9 rb8 rb9 vss rppd w=1u l=42.869u b=0
-XRB10 rb9 rb10 vss rppd w=1u l=42.869u b=0
-XRB11 rb10 rb11 vss rppd w=1u l=42.869u b=0
-XRB12 rb11 sum vss rppd w=1u l=42.869u b=0
+* the input source-gate voltage across 152 kohm gives 4.2 uA, so out rests 0.47 V below sum at peak code 1
+XRB1 vdd rb1 vss rppd w=1u l=48.99u b=0
+XRB2 rb1 rb2 vss rppd w=1u l=48.99u b=0
+XRB3 rb2 rb3 vss rppd w=1u l=48.99u b=0
+XRB4 rb3 rb4 vss rppd w=1u l=48.99u b=0
+XRB5 rb4 rb5 vss rppd w=1u l=48.99u b=0
+XRB6 rb5 rb6 vss rppd w=1u l=48.99u b=0
+XRB7 rb6 rb7 vss rppd w=1u l=48.99u b=0
+XRB8 rb7 rb8 vss rppd w=1u l=48.99u b=0
+XRB9 rb8 rb9 vss rppd w=1u l=48.99u b=0
+XRB10 rb9 rb10 vss rppd w=1u l=48.99u b=0
+XRB11 rb10 rb11 vss rppd w=1u l=48.99u b=0
+XRB12 rb11 sum vss rppd w=1u l=48.99u b=0
 
 * trim inverters
 * minimum size, they drive only switch gates
