@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim oppoint leakage gain-toggle crossings clean
+.PHONY: all build check signoff tests characterise trim rate-scan oppoint leakage gain-toggle crossings clean
 
 all: build
 
@@ -48,6 +48,10 @@ crossings:
 
 trim: build
 	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim
+
+# rate at which each amplitude reaches a change of 2%, outside CI; two runs at once
+rate-scan: build
+	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/rate_scan -jobs 2
 
 # written aside first, so that a failed run leaves the committed table as it was
 oppoint: build

@@ -119,11 +119,16 @@ proc measure::extreme {wave from to kind} {
     return $best
 }
 
-# the largest sample, moved to the top of a parabola through it and its neighbours
+# the largest sample, moved to the top of a parabola through it and its neighbours;
+# a largest sample at the edge of the window is a pulse cut off or missing, so it fails
 proc measure::peak {wave from to} {
     lassign [extreme $wave $from $to max] time value
     set times [dict get $wave time]
     set values [dict get $wave value]
+    set inside [lmap t $times {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    if {$time == [lindex $inside 0] || $time == [lindex $inside end]} {
+        error "no positive pulse between $from and $to: the largest value lies at the edge of the window"
+    }
     set index [lsearch -exact -real $times $time]
     if {$index < 1 || $index >= [llength $times] - 1} {
         return [list $time $value]
@@ -146,11 +151,6 @@ proc measure::peak {wave from to} {
 
 # a positive pulse on a baseline: amplitude, peak time and undershoot after the peak
 proc measure::pulse {wave baseline start end} {
-    lassign [extreme $wave $start $end max] sample_time
-    set inside [lmap t [dict get $wave time] {expr {$t >= $start && $t <= $end ? $t : [continue]}}]
-    if {$sample_time == [lindex $inside 0] || $sample_time == [lindex $inside end]} {
-        error "no positive pulse between $start and $end: the largest value lies at the edge of the window"
-    }
     lassign [peak $wave $start $end] peak_time peak_value
     set amplitude [expr {$peak_value - $baseline}]
     if {$amplitude <= 0} {
@@ -174,11 +174,30 @@ proc measure::tail_sign {wave baseline pulse_times window_start window_end} {
     return [expr {$sum / [llength $pulse_times]}]
 }
 
-proc measure::change_pct {reference value} {
+# signed change of an amplitude against a reference, in percent
+proc measure::relative_pct {reference value} {
     if {$reference == 0} {
         error "reference amplitude is zero"
     }
-    return [expr {abs(100.0 * ($value / $reference - 1.0))}]
+    return [expr {100.0 * ($value / $reference - 1.0)}]
+}
+
+proc measure::change_pct {reference value} {
+    return [expr {abs([relative_pct $reference $value])}]
+}
+
+# mean over a window of an ideal cr-rc pulse, a (t/tp) exp(1 - t/tp), with t from its origin
+proc measure::crrc_tail {amplitude peaking from to} {
+    if {$peaking <= 0} {
+        error "peaking time $peaking is not positive"
+    }
+    if {$from < 0 || $from >= $to} {
+        error "empty window from $from to $to"
+    }
+    set a [expr {$from / $peaking}]
+    set b [expr {$to / $peaking}]
+    set area [expr {($a + 1.0) * exp(1.0 - $a) - ($b + 1.0) * exp(1.0 - $b)}]
+    return [expr {$amplitude * $peaking * $area / ($to - $from)}]
 }
 
 # the figure nearest a target, as {index figure}; the first wins a tie

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: trim.tcl trim|bench|mismatch ?-option value ...?
+# usage: trim.tcl trim|bench|mismatch|resolution|ratescan ?-option value ...?
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -17,6 +17,37 @@ namespace eval trim {
     # step is taken back slowly after the sign window so that its return injects no pulse
     variable train {test_step 2.0 test_t0 0.5e-6 test_hold 4e-6 test_fall 6e-6 test_period 14e-6 test_count 3}
     variable window {2.5e-6 3.5e-6}
+
+    # edges of the detector pulse and the test step in benches/fixture.spice
+    variable detector_edge 2e-9
+    variable detector_top 8e-9
+    variable step_edge 2e-9
+
+    # trains from the detector start here, after the baseline is taken
+    variable train_start 0.3e-6
+
+    # pre's mean shift under a train settles with RfCf (1 us, 0.5 us after the feedback rework),
+    # so 20 pulses at 1 MHz give it 20 to 40 time constants; the gate lines settle more slowly,
+    # and the change of every pulse is printed to show it
+    variable rate_count 20
+    variable rate_period 1e-6
+
+    # independent runs at once
+    variable jobs 4
+
+    # resolution test: five steps of the search train, so the spread of their tails shows the
+    # simulator's scatter, in windows from where the pulse has fallen to 0.1% to the step's fall
+    variable resolution_count 5
+    variable candidates {{1.0e-6 2.0e-6} {1.5e-6 2.5e-6} {2.0e-6 3.0e-6} {2.5e-6 3.5e-6}}
+
+    # rate scan: half and full scale in each gain, 50 kHz to 3.2 MHz in six halvings of the
+    # log range, which leaves a bracket of 7%
+    variable scan_cases {low_2pc 0 2e-12 low_4pc 0 4e-12 high_100fc 1 100e-15 high_200fc 1 200e-15}
+    variable scan_range {50e3 3.2e6}
+    variable scan_steps 6
+
+    # gate lines whose excursion under a train is printed
+    variable gates {vgf xafe.vgf vgp xafe.vgp}
 
     variable kits {ihp-sg13g2}
     variable processes {tt ss ff sf fs}
@@ -58,7 +89,7 @@ proc trim::parse {arguments} {
         fail "options come in pairs: $arguments"
     }
     foreach {key value} $arguments {
-        if {![regexp {^-(header|netlist|dir|leakage|corner|kit|process|res|cap|vdd|temp)$} $key -> name]} {
+        if {![regexp {^-(header|netlist|dir|leakage|corner|kit|process|res|cap|vdd|temp|jobs)$} $key -> name]} {
             fail "unknown option $key"
         }
         dict set settings $name $value
@@ -91,6 +122,10 @@ proc trim::parse {arguments} {
     if {![string is double -strict [option leakage 1e-9]]} {
         fail "-leakage takes a number, not [option leakage]"
     }
+    if {![string is integer -strict [option jobs 4]] || [option jobs 4] < 1} {
+        fail "-jobs takes a count of runs, not [option jobs]"
+    }
+    set trim::jobs [option jobs 4]
     file mkdir [option dir]
 }
 
@@ -125,7 +160,7 @@ proc trim::spiceinit {} {
 }
 
 # one deck that runs each case in turn and writes out's waveform to name_N.txt
-proc trim::deck {name cases stop step {measures {}}} {
+proc trim::deck {name cases stop step {measures {}} {before {}}} {
     variable root
     variable quiet
     set lines [list "* trim run $name" [header] ".include \"[file normalize [option netlist]]\""]
@@ -142,7 +177,7 @@ proc trim::deck {name cases stop step {measures {}}} {
         foreach {key value} [dict merge $defaults $case] {
             lappend lines "alterparam $key = $value"
         }
-        lappend lines "reset" "tran $step $stop" {*}$measures
+        lappend lines {*}$before "reset" "tran $step $stop" {*}$measures
         lappend lines "wrdata [file join [option dir] ${name}_$index.txt] v(out)"
         incr index
     }
@@ -151,7 +186,7 @@ proc trim::deck {name cases stop step {measures {}}} {
 }
 
 # start a run in the background; finish collects its waveforms
-proc trim::start {name cases stop step {measures {}}} {
+proc trim::start {name cases stop step {measures {}} {before {}}} {
     spiceinit
     set dir [option dir]
     foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
@@ -159,7 +194,7 @@ proc trim::start {name cases stop step {measures {}}} {
     }
     set path [file join $dir $name.sp]
     set stream [open $path w]
-    puts $stream [deck $name $cases $stop $step $measures]
+    puts $stream [deck $name $cases $stop $step $measures $before]
     close $stream
     set log [file join $dir $name.log]
     # the shell keeps the log and hands back only the exit code, so several runs can go at once
@@ -204,6 +239,51 @@ proc trim::simulate {name cases stop step} {
     return [finish [start $name $cases $stop $step]]
 }
 
+# runs {name cases stop step ?measures?}, at most jobs at once; returns name -> {waves run}
+proc trim::batch {runs} {
+    variable jobs
+    variable done
+    set queue $runs
+    set running {}
+    set results {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set run [start {*}[lindex $queue 0]]
+            set queue [lrange $queue 1 end]
+            dict set running [lindex $run 0] $run
+            fileevent [lindex $run 1] readable [list set [namespace current]::done [lindex $run 0]]
+        }
+        vwait [namespace current]::done
+        set run [dict get $running $done]
+        dict unset running $done
+        fileevent [lindex $run 1] readable {}
+        dict set results $done [list [finish $run] $run]
+    }
+    return $results
+}
+
+# where the peaking time is counted from
+proc trim::detector_midpoint {t0} {
+    variable detector_edge
+    variable detector_top
+    return [expr {$t0 + $detector_edge + $detector_top / 2.0}]
+}
+
+proc trim::step_midpoint {t0} {
+    variable step_edge
+    return [expr {$t0 + $step_edge / 2.0}]
+}
+
+proc trim::baseline {wave start} {
+    return [measure::mean $wave 0.1e-6 [expr {$start - 20e-9}]]
+}
+
+# peak time of the pulse that starts at start, from reference, in ns
+proc trim::peaking_ns {wave start reference end} {
+    set found [measure::pulse $wave [baseline $wave $start] $start $end]
+    return [expr {1e9 * ([dict get $found peak_time] - $reference)}]
+}
+
 # peaking-time code: low gain, half scale through the test input, Cdet 20 pF
 proc trim::pick_peak {} {
     set cases {}
@@ -212,29 +292,47 @@ proc trim::pick_peak {} {
     }
     set times {}
     foreach wave [simulate peak $cases 3e-6 5e-9] {
-        set baseline [measure::mean $wave 0.1e-6 0.45e-6]
-        set found [measure::pulse $wave $baseline 0.5e-6 3e-6]
-        lappend times [expr {1e9 * ([dict get $found peak_time] - 0.501e-6)}]
+        lappend times [peaking_ns $wave 0.5e-6 [step_midpoint 0.5e-6] 3e-6]
     }
     return [list [lindex [measure::nearest $times 200] 0] $times]
 }
 
-# mean tail against the baseline over the train; negative is undershoot
-proc trim::tail {peak code} {
-    variable train
-    variable window
-    set case [dict merge $train [dict create gain 0 peak_code $peak pzc_code $code]]
-    set count [dict get $train test_count]
+# tail of each step of the search train against the baseline before the train, less the tail
+# that an ideal cr-rc pulse of the step's own amplitude and peaking time has in the window;
+# negative is undershoot
+proc trim::train_tail {wave {train {}} {window {}}} {
+    if {$train eq {}} {
+        set train $trim::train
+    }
+    if {$window eq {}} {
+        set window $trim::window
+    }
+    lassign $window from to
     set start [dict get $train test_t0]
     set period [dict get $train test_period]
-    set stop [expr {$start + $count * $period}]
-    set wave [lindex [simulate search_$code [list $case] $stop 20e-9] 0]
-    set baseline [measure::mean $wave 0.1e-6 [expr {$start - 0.05e-6}]]
-    set times {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend times [expr {$start + $index * $period}]
+    set baseline [baseline $wave $start]
+    set raw {}
+    set own {}
+    for {set index 0} {$index < [dict get $train test_count]} {incr index} {
+        set time [expr {$start + $index * $period}]
+        set origin [step_midpoint $time]
+        lassign [measure::peak $wave $time [expr {$time + $from}]] peak_time peak_value
+        lappend raw [measure::tail_sign $wave $baseline [list $time] $from $to]
+        lappend own [measure::crrc_tail [expr {$peak_value - $baseline}] [expr {$peak_time - $origin}] \
+            [expr {$time + $from - $origin}] [expr {$time + $to - $origin}]]
     }
-    return [measure::tail_sign $wave $baseline $times {*}$window]
+    set tails [lmap r $raw o $own {expr {$r - $o}}]
+    set mean [expr {[tcl::mathop::+ {*}$tails] / [llength $tails]}]
+    return [dict create tail $mean raw [expr {[tcl::mathop::+ {*}$raw] / [llength $raw]}] \
+        own [expr {[tcl::mathop::+ {*}$own] / [llength $own]}] \
+        spread [expr {[tcl::mathfunc::max {*}$tails] - [tcl::mathfunc::min {*}$tails]}] tails $tails]
+}
+
+proc trim::tail {peak code} {
+    variable train
+    set case [dict merge $train [dict create gain 0 peak_code $peak pzc_code $code]]
+    set stop [expr {[dict get $train test_t0] + [dict get $train test_count] * [dict get $train test_period]}]
+    return [train_tail [lindex [simulate search_$code [list $case] $stop 20e-9] 0]]
 }
 
 # four-step binary search from code 8; a higher code raises Rp, so undershoot means too high
@@ -243,9 +341,9 @@ proc trim::search {peak} {
     set signs {}
     foreach bit {8 4 2 1} {
         set trial [expr {$code | $bit}]
-        set sign [tail $peak $trial]
-        lappend signs $trial $sign
-        if {$sign >= 0} {
+        set found [tail $peak $trial]
+        lappend signs $trial $found
+        if {[dict get $found tail] >= 0} {
             set code $trial
         }
     }
@@ -266,13 +364,71 @@ proc trim::pulse_cases {peak code} {
     return $cases
 }
 
+# undershoot and signed tail of one single pulse from the detector, tail in uV
+proc trim::case_figures {wave} {
+    variable window
+    variable train_start
+    set baseline [baseline $wave $train_start]
+    set found [measure::pulse $wave $baseline $train_start 6.3e-6]
+    set tail [measure::tail_sign $wave $baseline [list $train_start] {*}$window]
+    return [dict create undershoot_pct [dict get $found undershoot_pct] tail_uv [expr {1e6 * $tail}]]
+}
+
 proc trim::undershoots {waves} {
-    set figures {}
-    foreach wave $waves {
-        set baseline [measure::mean $wave 0.1e-6 0.28e-6]
-        lappend figures [dict get [measure::pulse $wave $baseline 0.3e-6 6.3e-6] undershoot_pct]
+    return [lmap wave $waves {dict get [case_figures $wave] undershoot_pct}]
+}
+
+# a train from the detector at the picked codes
+proc trim::train_case {gain q period count peak code} {
+    variable train_start
+    return [dict create gain $gain q $q t0 $train_start period $period count $count peak_code $peak pzc_code $code]
+}
+
+proc trim::train_stop {case} {
+    return [expr {[dict get $case t0] + [dict get $case count] * [dict get $case period] + 0.2e-6}]
+}
+
+# amplitude of each pulse of a train, from its start to the next, against the baseline before it
+proc trim::train_pulses {wave case} {
+    set start [dict get $case t0]
+    set period [dict get $case period]
+    set baseline [baseline $wave $start]
+    set amplitudes {}
+    for {set index 0} {$index < [dict get $case count]} {incr index} {
+        set time [expr {$start + $index * $period}]
+        lappend amplitudes [expr {[lindex [measure::peak $wave $time [expr {$time + $period}]] 1] - $baseline}]
     }
-    return $figures
+    return $amplitudes
+}
+
+# last pulse of a train against ten times the last of the same train at one tenth
+proc trim::scaled_change_pct {full tenth} {
+    return [measure::change_pct [expr {10.0 * [lindex $tenth end]}] [lindex $full end]]
+}
+
+# highest and lowest level of each gate line over a train
+proc trim::gate_measures {case} {
+    variable gates
+    set from [dict get $case t0]
+    set to [train_stop $case]
+    set lines {}
+    dict for {name node} $gates {
+        lappend lines "meas tran ${name}_high max v($node) from=$from to=$to"
+        lappend lines "meas tran ${name}_low min v($node) from=$from to=$to"
+    }
+    return $lines
+}
+
+proc trim::gate_swings {run suffix} {
+    variable gates
+    set names {}
+    dict for {name node} $gates {
+        lappend names ${name}_high ${name}_low
+    }
+    set found [logged $run $names]
+    dict for {name node} $gates {
+        report ${name}_swing_${suffix}_mv [expr {1e3 * ([dict get $found ${name}_high] - [dict get $found ${name}_low])}]
+    }
 }
 
 proc trim::report {name value} {
@@ -280,60 +436,103 @@ proc trim::report {name value} {
 }
 
 proc trim::bench {} {
+    variable train_start
+    variable rate_count
+    variable rate_period
+
     lassign [pick_peak] peak raw
     foreach code {0 1 2 3} time $raw {
         report peaking_time_code${code}_ns $time
     }
     report peak_code $peak
     lassign [search $peak] code signs
-    foreach {trial sign} $signs {
-        report tail_code${trial}_uv [expr {1e6 * $sign}]
+    foreach {trial found} $signs {
+        report tail_code${trial}_uv [expr {1e6 * [dict get $found tail]}]
+        report raw_tail_code${trial}_uv [expr {1e6 * [dict get $found raw]}]
     }
     report pzc_code $code
 
-    # rows at the picked codes, and before trim at code 8
-    set peaking [start peaking [list \
+    # trains: the row's at 500 kHz, the rate pair at 1 MHz, full scale at 500 kHz in each gain
+    set trains [dict create \
+        train [train_case 0 2e-12 2e-6 30 $peak $code] \
+        train_high [train_case 1 100e-15 2e-6 20 $peak $code] \
+        rate_full [train_case 0 2e-12 $rate_period $rate_count $peak $code] \
+        rate_tenth [train_case 0 0.2e-12 $rate_period $rate_count $peak $code] \
+        full_low [train_case 0 4e-12 2e-6 20 $peak $code] \
+        full_low_tenth [train_case 0 0.4e-12 2e-6 20 $peak $code] \
+        full_high [train_case 1 200e-15 2e-6 20 $peak $code] \
+        full_high_tenth [train_case 1 20e-15 2e-6 20 $peak $code]]
+    set levels [list \
+        "meas tran lowest_pre min v(xafe.pre) from=$train_start to=[train_stop [dict get $trains train]]" \
+        "meas tran lowest_drive min v(xafe.xcore.xpreamp.xamp.drive) from=$train_start to=[train_stop [dict get $trains train]]"]
+
+    # longest first, so the short runs fill in beside them
+    set runs {}
+    foreach name {train full_low full_low_tenth full_high full_high_tenth train_high} {
+        set case [dict get $trains $name]
+        set measures [expr {$name eq "train" ? [concat $levels [gate_measures $case]] : $name eq "train_high" ? [gate_measures $case] : {}}]
+        lappend runs [list $name [list $case] [train_stop $case] 20e-9 $measures]
+    }
+    lappend runs [list trimmed [pulse_cases $peak $code] 6.3e-6 10e-9]
+    lappend runs [list untrimmed [pulse_cases $peak 8] 6.3e-6 10e-9]
+    foreach name {rate_full rate_tenth} {
+        set case [dict get $trains $name]
+        lappend runs [list $name [list $case] [train_stop $case] 20e-9]
+    }
+    lappend runs [list peaking [list \
         [dict create gain 1 peak_code $peak pzc_code $code q 100e-15] \
         [dict create gain 0 peak_code $peak pzc_code $code q 2e-12]] 3e-6 5e-9]
-    set trimmed [pulse_cases $peak $code]
-    set untrimmed [pulse_cases $peak 8]
-    set after [start trimmed $trimmed 6.3e-6 10e-9]
-    set before [start untrimmed $untrimmed 6.3e-6 10e-9]
-    # levels that the train reaches, and how far the gate lines move under it
-    set levels {
-        "meas tran lowest_pre min v(xafe.pre) from=0.3u to=60.5u"
-        "meas tran lowest_drive min v(xafe.xcore.xpreamp.xamp.drive) from=0.3u to=60.5u"
-        "meas tran vgf_high max v(xafe.vgf) from=0.3u to=60.5u"
-        "meas tran vgf_low min v(xafe.vgf) from=0.3u to=60.5u"
-        "meas tran vgp_high max v(xafe.vgp) from=0.3u to=60.5u"
-        "meas tran vgp_low min v(xafe.vgp) from=0.3u to=60.5u"
-    }
-    set train [start train [list [dict create gain 0 peak_code $peak pzc_code $code q 2e-12 t0 0.3e-6 period 2e-6 count 30]] 60.5e-6 20e-9 $levels]
+    set results [batch $runs]
 
-    foreach wave [finish $peaking] {
-        set baseline [measure::mean $wave 0.1e-6 0.28e-6]
-        report peaking_time_ns [expr {1e9 * ([dict get [measure::pulse $wave $baseline 0.3e-6 3e-6] peak_time] - 0.306e-6)}]
+    foreach wave [lindex [dict get $results peaking] 0] {
+        report peaking_time_ns [peaking_ns $wave $train_start [detector_midpoint $train_start] 3e-6]
     }
-    foreach figure [undershoots [finish $after]] {
-        report undershoot_pct $figure
-    }
-    foreach figure [undershoots [finish $before]] {
-        report undershoot_untrimmed_pct $figure
+    foreach {name label} {trimmed undershoot untrimmed undershoot_untrimmed} {
+        set figures [lmap wave [lindex [dict get $results $name] 0] {case_figures $wave}]
+        foreach found $figures {
+            report ${label}_pct [dict get $found undershoot_pct]
+        }
+        foreach found $figures {
+            report ${label}_tail_uv [dict get $found tail_uv]
+        }
     }
 
-    # first and last pulse of a 500 kHz train of 2 pC, each against the baseline before the train
-    set wave [lindex [finish $train] 0]
-    set found [logged $train {lowest_pre lowest_drive vgf_high vgf_low vgp_high vgp_low}]
+    # the 500 kHz train of 2 pC: its first pulse has nothing before it and is the single-pulse reference
+    set amplitudes {}
+    foreach name [dict keys $trains] {
+        dict set amplitudes $name [train_pulses [lindex [dict get $results $name] 0 0] [dict get $trains $name]]
+    }
+    set run [lindex [dict get $results train] 1]
+    set found [logged $run {lowest_pre lowest_drive}]
     report train_lowest_pre_v [dict get $found lowest_pre]
     report train_lowest_drive_v [dict get $found lowest_drive]
-    report train_vgf_swing_mv [expr {1e3 * ([dict get $found vgf_high] - [dict get $found vgf_low])}]
-    report train_vgp_swing_mv [expr {1e3 * ([dict get $found vgp_high] - [dict get $found vgp_low])}]
-    set baseline [measure::mean $wave 0.1e-6 0.28e-6]
-    set first [expr {[lindex [measure::peak $wave 0.3e-6 2.2e-6] 1] - $baseline}]
-    set last [expr {[lindex [measure::peak $wave 58.3e-6 60.3e-6] 1] - $baseline}]
-    report first_pulse_mv [expr {1e3 * $first}]
-    report last_pulse_mv [expr {1e3 * $last}]
-    report amplitude_change_pct [measure::change_pct $first $last]
+    set single [lindex [dict get $amplitudes train] 0]
+    foreach amplitude [dict get $amplitudes train] {
+        report train_pulse_change_pct [measure::relative_pct $single $amplitude]
+    }
+    report first_pulse_mv [expr {1e3 * $single}]
+    report last_pulse_mv [expr {1e3 * [lindex [dict get $amplitudes train] end]}]
+    report amplitude_change_pct [measure::change_pct $single [lindex [dict get $amplitudes train] end]]
+
+    # gate lines under half-scale trains in each gain
+    gate_swings $run low
+    gate_swings [lindex [dict get $results train_high] 1] high
+
+    # rate: 2 pC at 1 MHz against the same train at 0.2 pC scaled by ten
+    foreach name {rate_full rate_tenth} {
+        report ${name}_first_mv [expr {1e3 * [lindex [dict get $amplitudes $name] 0]}]
+        report ${name}_last_mv [expr {1e3 * [lindex [dict get $amplitudes $name] end]}]
+    }
+    report rate_change_pct [scaled_change_pct [dict get $amplitudes rate_full] [dict get $amplitudes rate_tenth]]
+
+    # full scale at 500 kHz, reported only
+    foreach gain {low high} {
+        foreach name [list full_$gain full_${gain}_tenth] {
+            report ${name}_first_mv [expr {1e3 * [lindex [dict get $amplitudes $name] 0]}]
+            report ${name}_last_mv [expr {1e3 * [lindex [dict get $amplitudes $name] end]}]
+        }
+        report full_scale_change_${gain}_pct [scaled_change_pct [dict get $amplitudes full_$gain] [dict get $amplitudes full_${gain}_tenth]]
+    }
 }
 
 proc trim::mismatch {} {
@@ -352,8 +551,103 @@ proc trim::trim {} {
     report pzc_code $code
 }
 
+# tail per code in candidate windows against the simulator's own scatter, outside CI
+proc trim::resolution {} {
+    variable train
+    variable candidates
+    variable resolution_count
+    lassign [pick_peak] peak
+    report peak_code $peak
+    set long [dict replace $train test_count $resolution_count]
+    set stop [expr {[dict get $long test_t0] + $resolution_count * [dict get $long test_period]}]
+    set runs {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend runs [list code_$code [list [dict merge $long [dict create gain 0 peak_code $peak pzc_code $code]]] $stop 20e-9]
+    }
+    # code 8 again with a tenth of the relative tolerance, and with a quarter of the time step
+    set middle [dict merge $long [dict create gain 0 peak_code $peak pzc_code 8]]
+    lappend runs [list tight [list $middle] $stop 20e-9 {} {"option reltol=1e-5"}]
+    lappend runs [list fine [list $middle] $stop 5e-9]
+    set results [batch $runs]
+
+    foreach window $candidates {
+        lassign $window from to
+        set label w[expr {round($from * 1e9)}]_[expr {round($to * 1e9)}]
+        set tails {}
+        for {set code 0} {$code < 16} {incr code} {
+            set found [train_tail [lindex [dict get $results code_$code] 0 0] $long $window]
+            lappend tails [dict get $found tail]
+            report ${label}_code${code}_uv [expr {1e6 * [dict get $found tail]}]
+            if {$code == 8} {
+                set middle_found $found
+            }
+        }
+        set steps [lmap lower [lrange $tails 0 end-1] upper [lrange $tails 1 end] {expr {abs($upper - $lower)}}]
+        set tight [dict get [train_tail [lindex [dict get $results tight] 0 0] $long $window] tail]
+        set fine [dict get [train_tail [lindex [dict get $results fine] 0 0] $long $window] tail]
+        set scatter [tcl::mathfunc::max [expr {abs($tight - [dict get $middle_found tail])}] \
+            [expr {abs($fine - [dict get $middle_found tail])}] \
+            [expr {[dict get $middle_found spread] / sqrt($resolution_count)}]]
+        report ${label}_own_uv [expr {1e6 * [dict get $middle_found own]}]
+        report ${label}_step_least_uv [expr {1e6 * [tcl::mathfunc::min {*}$steps]}]
+        report ${label}_step_mean_uv [expr {1e6 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]
+        report ${label}_tolerance_uv [expr {1e6 * ($tight - [dict get $middle_found tail])}]
+        report ${label}_time_step_uv [expr {1e6 * ($fine - [dict get $middle_found tail])}]
+        report ${label}_pulse_spread_uv [expr {1e6 * [dict get $middle_found spread]}]
+        report ${label}_resolution [expr {[tcl::mathfunc::min {*}$steps] / max($scatter, 1e-9)}]
+    }
+}
+
+# change of the last pulse of a train at a rate against the train at one tenth scaled by ten;
+# a pulse that the channel no longer passes is a change of 100%
+proc trim::rate_change {name gain q rate peak code} {
+    variable rate_count
+    set full [train_case $gain $q [expr {1.0 / $rate}] $rate_count $peak $code]
+    set tenth [train_case $gain [expr {$q / 10.0}] [expr {1.0 / $rate}] $rate_count $peak $code]
+    set results [batch [list [list ${name}_full [list $full] [train_stop $full] 20e-9] \
+        [list ${name}_tenth [list $tenth] [train_stop $tenth] 20e-9]]]
+    if {[catch {train_pulses [lindex [dict get $results ${name}_full] 0 0] $full} amplitudes]} {
+        if {![string match "no positive pulse*" $amplitudes]} {
+            error $amplitudes
+        }
+        puts "# $name: $amplitudes"
+        return 100.0
+    }
+    return [scaled_change_pct $amplitudes [train_pulses [lindex [dict get $results ${name}_tenth] 0 0] $tenth]]
+}
+
+# rate at which each amplitude reaches a change of 2%, by bisection on a log scale, outside CI
+proc trim::ratescan {} {
+    variable scan_cases
+    variable scan_range
+    variable scan_steps
+    lassign [pick_peak] peak
+    lassign [search $peak] code
+    report peak_code $peak
+    report pzc_code $code
+    foreach {label gain q} $scan_cases {
+        lassign $scan_range low high
+        set passed 0
+        set failed 0
+        for {set step 0} {$step < $scan_steps} {incr step} {
+            set rate [expr {sqrt($low * $high)}]
+            set change [rate_change scan_${label}_$step $gain $q $rate $peak $code]
+            report scan_${label}_[expr {round($rate / 1e3)}]khz_change_pct $change
+            if {$change <= 2.0} {
+                set low $rate
+                set passed $rate
+            } else {
+                set high $rate
+                set failed $rate
+            }
+        }
+        report scan_${label}_passed_khz [expr {$passed / 1e3}]
+        report scan_${label}_failed_khz [expr {$failed / 1e3}]
+    }
+}
+
 proc trim::main {arguments} {
-    set modes {trim bench mismatch}
+    set modes {trim bench mismatch resolution ratescan}
     set mode [lindex $arguments 0]
     if {$mode ni $modes} {
         fail "usage: trim.tcl [join $modes |] ?-option value ...?"

@@ -158,4 +158,38 @@ test failures-clean {a clean log has none} -body {
     measure::failures "Doing analysis at TEMP = 27\nNo. of Data Rows : 10"
 } -result {}
 
+test peak-edge-rising {a pulse cut off by the end of the window fails} -body {
+    set wave [sampled [span 0 3e-6 1e-9] {crrc $t}]
+    measure::peak $wave 0.3e-6 0.45e-6
+} -returnCodes error -match glob -result {no positive pulse*edge of the window}
+
+test peak-edge-falling {a window that starts after the peak fails} -body {
+    set wave [sampled [span 0 3e-6 1e-9] {crrc $t}]
+    measure::peak $wave 0.6e-6 2e-6
+} -returnCodes error -match glob -result {no positive pulse*edge of the window}
+
+test peak-inside {a peak inside the window is found} -body {
+    set wave [sampled [span 0 3e-6 1e-9] {crrc $t}]
+    lassign [measure::peak $wave 0.45e-6 0.6e-6] time value
+    list [near $time 0.5e-6 1e-9] [near $value 2.06 1e-6]
+} -result {1 1}
+
+test relative-signs {a fall is negative and a rise positive} -body {
+    list [near [measure::relative_pct 1.0 0.95] -5.0 1e-9] [near [measure::relative_pct 0.5 0.51] 2.0 1e-9]
+} -result {1 1}
+
+test crrc-tail-peak {the mean of an ideal cr-rc pulse over a short window at its peak is its amplitude} -body {
+    near [measure::crrc_tail 0.36 200e-9 199e-9 201e-9] 0.36 1e-5
+} -result 1
+
+test crrc-tail-scale {the mean tail doubles with the amplitude and follows the peaking time} -body {
+    set short [measure::crrc_tail 0.2 200e-9 2.5e-6 3.5e-6]
+    set long [measure::crrc_tail 0.2 400e-9 2.5e-6 3.5e-6]
+    list [near [measure::crrc_tail 0.4 200e-9 2.5e-6 3.5e-6] [expr {2 * $short}] 1e-15] [expr {$long > 100 * $short}]
+} -result {1 1}
+
+test crrc-tail-bad {a peaking time of zero fails} -body {
+    measure::crrc_tail 0.2 0 2.5e-6 3.5e-6
+} -returnCodes error -match glob -result {peaking time*}
+
 cleanupTests

@@ -48,9 +48,17 @@ test netlist-missing {a missing netlist fails} -body {
     trim_run [list trim -kit ihp-sg13g2 -process tt -vdd 3.3 -temp 27 -netlist [file join $work no_such.spice] -dir $work]
 } -result [list 2 "trim: no netlist [file join $work no_such.spice]"]
 
+test jobs-garbled {a count of runs that is no count fails} -body {
+    trim_run [standalone -jobs two]
+} -result {2 {trim: -jobs takes a count of runs, not two}}
+
+test jobs-zero {no runs at once fails} -body {
+    trim_run [standalone -jobs 0]
+} -result {2 {trim: -jobs takes a count of runs, not 0}}
+
 test mode-unknown {an unknown mode fails} -body {
     trim_run [list calibrate]
-} -result {2 {trim: usage: trim.tcl trim|bench|mismatch ?-option value ...?}}
+} -result {2 {trim: usage: trim.tcl trim|bench|mismatch|resolution|ratescan ?-option value ...?}}
 
 test simulator-garbled {garbled simulator output fails} -body {
     lassign [trim_run [standalone] [file join $cases garbled_ngspice]] code message
@@ -72,7 +80,7 @@ namespace eval trim {}
 set argv0 ""
 source $script
 proc trim::tail {peak code} {
-    return [expr {$::crossing - $code}]
+    return [dict create tail [expr {$::crossing - $code}]]
 }
 
 foreach {crossing expected} {5.5 5 10.2 10 0.5 0 15.5 15 8.01 8 7.99 7} {
