@@ -177,7 +177,8 @@ proc trim::deck {name cases stop step {measures {}} {before {}}} {
         foreach {key value} [dict merge $defaults $case] {
             lappend lines "alterparam $key = $value"
         }
-        lappend lines {*}$before "reset" "tran $step $stop" {*}$measures
+        # reset reads the deck's options again, so changed tolerances follow it
+        lappend lines "reset" {*}$before "tran $step $stop" {*}$measures
         lappend lines "wrdata [file join [option dir] ${name}_$index.txt] v(out)"
         incr index
     }
@@ -595,7 +596,25 @@ proc trim::resolution {} {
         report ${label}_time_step_uv [expr {1e6 * ($fine - [dict get $middle_found tail])}]
         report ${label}_pulse_spread_uv [expr {1e6 * [dict get $middle_found spread]}]
         report ${label}_resolution [expr {[tcl::mathfunc::min {*}$steps] / max($scatter, 1e-9)}]
+        set crossing [crossing $tails]
+        if {$crossing eq {}} {
+            puts "# $label: the tail keeps one sign over every code"
+        } else {
+            report ${label}_crossing_code $crossing
+        }
     }
+}
+
+# the code, interpolated, at which the tail of a list by code first turns negative
+proc trim::crossing {tails} {
+    for {set code 0} {$code < [llength $tails] - 1} {incr code} {
+        set lower [lindex $tails $code]
+        set upper [lindex $tails $code+1]
+        if {$lower >= 0 && $upper < 0} {
+            return [expr {$code + $lower / ($lower - $upper)}]
+        }
+    }
+    return {}
 }
 
 # change of the last pulse of a train at a rate against the train at one tenth scaled by ten;

@@ -230,4 +230,18 @@ test rate-zero {a tenth train that never rises fails} -body {
     trim::scaled_change_pct {0.2 0.19} {0.0 0.0}
 } -returnCodes error -result {reference amplitude is zero}
 
+# resolution test
+
+test crossing-between {the tail crosses zero a quarter of the way from code 7 to 8} -body {
+    trim::crossing {300e-6 200e-6 100e-6 25e-6 -75e-6 -175e-6}
+} -result 3.25
+
+test crossing-sign {a tail that rises with the code does not cross the way the search reads it} -body {
+    trim::crossing {-175e-6 -75e-6 25e-6 100e-6}
+} -result {}
+
+test crossing-none {a tail of one sign has no crossing} -body {
+    trim::crossing {300e-6 200e-6 100e-6}
+} -result {}
+
 cleanupTests
