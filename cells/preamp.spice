@@ -69,9 +69,12 @@ XC7 drive vss cap_cmim w=8u l=8u
 XC6 drive comp cap_cmim w=56u l=56u
 * on resistance small against 4.7 pF
 XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* holds comp at vdd while the switch is open, so closing it kicks nothing
-* 4.5 Mohm at rest puts the 4.7 pF corner at 7.5 kHz, far below the high-gain crossover
-XM10 comp vbp_ref vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* comp hold
+* keeps comp at vdd while the switch is open, so closing it kicks nothing. a tenth of a 7.5 nA
+* reference gives some 40 Mohm and 1 fF at rest, so 4.7 pF stays off drive in high gain
+XMH1 hold_bias vbn vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMH2 hold_bias hold_bias vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMH3 comp hold_bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 
 * wire load, estimated
 XCW1 out vss cparasitic c=30f
@@ -128,6 +131,16 @@ Xslice17 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss pr
 Xslice18 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice19 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice20 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
+
+* well decoupling
+* the units' channels couple pre into vwell and vwell into in, through the buffer's
+* output resistance, which added some 5 fF to the high-gain feedback. 36 pF holds vwell in the shaping band
+XC1 vwell vdd cap_cmim w=63.5u l=63.5u
+XC2 vwell vdd cap_cmim w=63.5u l=63.5u
+XC3 vwell vdd cap_cmim w=63.5u l=63.5u
+XC4 vwell vdd cap_cmim w=63.5u l=63.5u
+XC5 vwell vdd cap_cmim w=63.5u l=63.5u
+XC6 vwell vdd cap_cmim w=63.5u l=63.5u
 
 * wire loads, estimated
 XCW1 in vss cparasitic c=60f
