@@ -1,6 +1,7 @@
 * feedback bias
 .include rf_unit.spice
 .subckt fbbias vdd vss ibias vwell vhold vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
++ well_fb hold_out hold_fb line_fb offset_sense offset_fb
 
 * reference input
 XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
@@ -13,7 +14,7 @@ XM3 replica ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u
 * well buffer
 XM4 well_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
 XM5 well_mirror replica well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM6 vwell vwell well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM6 vwell well_fb well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 * load at the replica density, so both pair drains sit at the same level
 XM7 well_mirror well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
 XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
@@ -22,7 +23,7 @@ XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps
 * a second copy of the in level holds the unused cf plates, away from the wells that the moving units disturb
 XM54 hold_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
 XM55 hold_mirror replica hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM56 hold_out hold_out hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
+XM56 hold_out hold_fb hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM57 hold_mirror hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
 XM58 hold_out hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
 
@@ -43,6 +44,8 @@ xrep2 vwell gate_replica gate_replica vwell vss rf_unit
 xrep3 vwell gate_replica gate_replica vwell vss rf_unit
 xrep4 vwell gate_replica gate_replica vwell vss rf_unit
 XM9 gate_replica ibias vss vss sg13_hv_nmos w=2u l=5.9u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* 2 pF holds the replica node through the short dips that the moving units put on vwell
+XC6 gate_replica vss cap_cmim w=36.5u l=36.5u
 * returns the replica current to vwell, so the well buffer carries no dc load
 XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=7.6u l=8u ng=3 as=2.18p ad=2.18p ps=11.86u pd=11.86u
 
@@ -51,37 +54,42 @@ XM11 tail_bias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.
 XM12 tail_bias tail_bias vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * gate line buffer
-* keeps the gate feeds of the rf units off the replica node
-XM13 line_tail tail_bias vdd vdd sg13_hv_pmos w=10u l=4u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM14 line_mirror gate_replica line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM15 vgf vgf line_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM16 line_mirror line_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM17 vgf line_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* 17 uA puts the output resistance near 1/gm, 9 kohm, far below the 1 Mohm gate feed of each unit
+XM13 line_tail tail_bias vdd vdd sg13_hv_pmos w=40u l=4u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM14 line_mirror gate_replica line_tail vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM15 vgf line_fb line_tail vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM16 line_mirror line_mirror vss vss sg13_hv_nmos w=16u l=2u ng=4 as=5.36p ad=3.04p ps=26.68u pd=17.52u
+XM17 vgf line_mirror vss vss sg13_hv_nmos w=16u l=2u ng=4 as=5.36p ad=3.04p ps=26.68u pd=17.52u
+XC5 vgf vss cap_cmim w=25.8u l=25.8u
 
 * offset buffer
-* a separate buffer takes the dac current, so vgf does not move with the code
-XM18 offset_tail tail_bias vdd vdd sg13_hv_pmos w=10u l=4u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM19 offset_mirror gate_replica offset_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM20 offset_base offset_base offset_tail vdd sg13_hv_pmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
-XM21 offset_mirror offset_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM22 offset_base offset_mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XC1 offset_base vss cap_cmim w=25.8u l=25.8u
+* drives vgp itself and sets the offset across its feedback resistor, so the rp gate feeds
+* see the buffer's output resistance and not the dac resistor
+XM18 offset_tail tail_bias vdd vdd sg13_hv_pmos w=40u l=4u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM19 offset_mirror gate_replica offset_tail vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM20 vgp offset_fb offset_tail vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u
+XM21 offset_mirror offset_mirror vss vss sg13_hv_nmos w=16u l=2u ng=4 as=5.36p ad=3.04p ps=26.68u pd=17.52u
+XM22 vgp offset_mirror vss vss sg13_hv_nmos w=16u l=2u ng=4 as=5.36p ad=3.04p ps=26.68u pd=17.52u
+XC1 vgp vss cap_cmim w=25.8u l=25.8u
 
 * offset resistor
-* 135 kohm and the buffer output resistance turn a 90 nA step into 15 mV, 1% of rp
-XR1 vgp offset_base vss rppd w=0.5u l=261u b=0
-* takes out eight steps, so code 8 gives no offset
-XM23 vgp ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
+* 168 kohm turns a 90 nA step into 15 mV, 1% of rp
+XR1 vgp offset_sense vss rppd w=0.5u l=350u b=0
+* 1 pF across it keeps the sense node's pole out of the buffer loop, and a code settles in 0.2 us
+XC4 vgp offset_sense cap_cmim w=25.8u l=25.8u
+* takes out the seven steps that the three low bits send at code 8, so code 8 gives no offset
+XM23 offset_sense ibias vss vss sg13_hv_nmos w=2.3u l=8u ng=1 as=1.104p ad=1.104p ps=5.56u pd=5.56u
 
 * dac reference
+* a bit's current goes to the sense node while the bit is low, so a higher code raises vgp
 * long devices keep the 90 nA unit current matched
 XM24 dac_bias ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
 XM25 dac_bias dac_bias vdd vdd sg13_hv_pmos w=8u l=8u ng=8 as=2.1p ad=1.52p ps=14.2u pd=11.04u
 
 * trim bit 0
 XM26 dac0 dac_bias vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM27 dac0 on0 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM28 dac0 off0 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM27 dac0 off0 offset_sense vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM28 dac0 on0 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM29 off0 pzc_trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM30 off0 pzc_trim0 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM31 on0 off0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -89,8 +97,8 @@ XM32 on0 off0 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u p
 
 * trim bit 1
 XM33 dac1 dac_bias vdd vdd sg13_hv_pmos w=2u l=8u ng=2 as=0.96p ad=0.38p ps=5.92u pd=2.76u
-XM34 dac1 on1 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM35 dac1 off1 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM34 dac1 off1 offset_sense vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM35 dac1 on1 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM36 off1 pzc_trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM37 off1 pzc_trim1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM38 on1 off1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -98,8 +106,8 @@ XM39 on1 off1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u p
 
 * trim bit 2
 XM40 dac2 dac_bias vdd vdd sg13_hv_pmos w=4u l=8u ng=4 as=1.34p ad=0.76p ps=8.68u pd=5.52u
-XM41 dac2 on2 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM42 dac2 off2 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM41 dac2 off2 offset_sense vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM42 dac2 on2 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM43 off2 pzc_trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM44 off2 pzc_trim2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM45 on2 off2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -107,8 +115,8 @@ XM46 on2 off2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u p
 
 * trim bit 3
 XM47 dac3 dac_bias vdd vdd sg13_hv_pmos w=8u l=8u ng=8 as=2.1p ad=1.52p ps=14.2u pd=11.04u
-XM48 dac3 on3 vgp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM49 dac3 off3 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM48 dac3 off3 offset_sense vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM49 dac3 on3 vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM50 off3 pzc_trim3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XM51 off3 pzc_trim3 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM52 on3 off3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u

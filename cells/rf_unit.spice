@@ -10,8 +10,9 @@ XM4 n3 gate_local n4 well sg13_hv_pmos w=0.3u l=9.4u ng=1 as=0.114p ad=0.114p ps
 XM5 n4 gate_local b well sg13_hv_pmos w=0.3u l=9.4u ng=1 as=0.114p ad=0.18p ps=0.76u pd=1.8u
 
 * gate feed
-* 1 Mohm keeps the channel coupling of this unit off the shared line, which stays stiff
-* through its buffer, and settles a trim step in a few 0.4 us time constants
+* 1 Mohm is a hundred times the output resistance of the line buffers, so the line does not
+* sum the channel coupling of the units on it, and with 0.47 pF at the gate a trim step
+* still settles in a few microseconds
 XR1 gate gate_local vss rhigh w=0.5u l=340u b=0
 * 400 fF against 68 fF of channel, to vss so that no gate couples into vwell
 XC1 gate_local vss cap_cmim w=16.3u l=16.3u
