@@ -5,19 +5,19 @@
 
 vdd vdd 0 {vdd}
 
-* feedback bias, each buffer opened between its output and the gate that senses it
-* each probe is a 0 V source in series and a 0 A source at the output side, so the operating point stays as it is
+* feedback bias, each buffer opened at the gate that senses its output
+* each probe is a 0 V source in series and a 0 A source at the driving side, so the operating point stays as it is
 xbias vdd 0 ibias_pre ibias_fb ibias_sh bias
 xfbbias vdd 0 ibias_fb vwell vhold vgf vgp pzc3 pzc2 pzc1 pzc0
-+ well_fb hold_out hold_fb line_fb offset_base offset_fb fbbias
++ well_fb hold_out hold_fb line_fb offset_sense offset_fb fbbias
 vprobe_well well_fb vwell dc 0 ac {vp_well}
 iprobe_well 0 vwell dc 0 ac {ip_well}
 vprobe_hold hold_fb hold_out dc 0 ac {vp_hold}
 iprobe_hold 0 hold_out dc 0 ac {ip_hold}
 vprobe_line line_fb vgf dc 0 ac {vp_line}
 iprobe_line 0 vgf dc 0 ac {ip_line}
-vprobe_offset offset_fb offset_base dc 0 ac {vp_offset}
-iprobe_offset 0 offset_base dc 0 ac {ip_offset}
+vprobe_offset offset_fb offset_sense dc 0 ac {vp_offset}
+iprobe_offset 0 offset_sense dc 0 ac {ip_offset}
 
 * loads, wired as in the front end
 xpreamp vdd 0 ibias_pre in pre hg vwell vhold vgf pre preamp
@@ -39,8 +39,8 @@ rhg hg_source hg 1k
 .include trim_codes.spice
 
 .control
-* output node of each buffer, in the order of the loop below
-set nodes = ( vwell hold_out vgf offset_base )
+* driving side of each probe, in the order of the loop below
+set nodes = ( vwell hold_out vgf offset_sense )
 set index = 1
 foreach buffer well hold line offset
   set node = $nodes[$index]
