@@ -15,7 +15,14 @@ namespace eval trim {
 
     # trim train through the test input: 2 V on 1 pF is half scale in low gain, and the
     # step is taken back slowly after the sign window so that its return injects no pulse
+    # three steps 14 us apart: every step after the first reads the same tail within 0.05 uV,
+    # and the first is 0.6 to 0.9 uV off, a tenth of a code at most once averaged
     variable train {test_step 2.0 test_t0 0.5e-6 test_hold 4e-6 test_fall 6e-6 test_period 14e-6 test_count 3}
+
+    # one code moves the tail here by 12 uV at typical and 6 uV at fast, against at most 0.5 uV
+    # from a tenth of reltol or a quarter of the time step, so the sign-off tolerances and a
+    # 20 ns step stand; earlier windows give more per code, but there the ideal tail taken out
+    # is worth one code or more and the crossing moves with the window
     variable window {2.5e-6 3.5e-6}
 
     # edges of the detector pulse and the test step in benches/fixture.spice
@@ -26,9 +33,9 @@ namespace eval trim {
     # trains from the detector start here, after the baseline is taken
     variable train_start 0.3e-6
 
-    # pre's mean shift under a train settles with RfCf (1 us, 0.5 us after the feedback rework),
-    # so 20 pulses at 1 MHz give it 20 to 40 time constants; the gate lines settle more slowly,
-    # and the change of every pulse is printed to show it
+    # pre's mean shift under a train settles with RfCf = 0.5 us, so 20 pulses at 1 MHz give it
+    # 40 time constants, and the local gates (0.4 us) as many; a slower drift of the gate lines
+    # would show in the change of every pulse of the 500 kHz train
     variable rate_count 20
     variable rate_period 1e-6
 
@@ -36,9 +43,11 @@ namespace eval trim {
     variable jobs 4
 
     # resolution test: five steps of the search train, so the spread of their tails shows the
-    # simulator's scatter, in windows from where the pulse has fallen to 0.1% to the step's fall
+    # simulator's scatter, in windows that end before the step is taken back at 4 us
     variable resolution_count 5
-    variable candidates {{1.0e-6 2.0e-6} {1.5e-6 2.5e-6} {2.0e-6 3.0e-6} {2.5e-6 3.5e-6}}
+    variable candidates {
+        {1.0e-6 2.0e-6} {1.5e-6 2.5e-6} {2.0e-6 3.0e-6} {2.5e-6 3.5e-6} {3.0e-6 3.9e-6} {1.5e-6 3.5e-6} {2.0e-6 3.9e-6}
+    }
 
     # rate scan: half and full scale in each gain, 50 kHz to 3.2 MHz in six halvings of the
     # log range, which leaves a bracket of 7%
@@ -47,7 +56,12 @@ namespace eval trim {
     variable scan_steps 6
 
     # gate lines whose excursion under a train is printed
-    variable gates {vgf xafe.vgf vgp xafe.vgp}
+    # the high-gain rf unit and one rp unit have their own gate behind a series resistor
+    variable gates {
+        vgf xafe.vgf vgp xafe.vgp
+        rf_gate xafe.xcore.xpreamp.xfeedback.xslice1.xrf.gate_local
+        rp_gate xafe.xcore.xpzc.xrp1.gate_local
+    }
 
     variable kits {ihp-sg13g2}
     variable processes {tt ss ff sf fs}
