@@ -244,4 +244,39 @@ test crossing-none {a tail of one sign has no crossing} -body {
     trim::crossing {300e-6 200e-6 100e-6}
 } -result {}
 
+# runs at once
+
+# batch on a stand-in simulator; returns the names it gave back and the most runs seen at once
+proc batch_on {stand_in count jobs} {
+    set folder [makeDirectory batch_work]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    set saved [list $::env(PATH) $trim::settings $trim::jobs]
+    set ::env(PATH) "[file join $::here cases $stand_in]:$::env(PATH)"
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set trim::settings [dict create header [makeFile "* header\n" batch_header.spice] netlist [makeFile "* netlist\n" batch_netlist.spice] dir $folder]
+    set trim::jobs $jobs
+    set runs [lmap index [lrange {0 1 2 3 4 5 6 7} 0 $count-1] {list run$index {{q 1e-12}} 1e-7 1e-9}]
+    try {
+        set results [trim::batch $runs]
+    } finally {
+        lassign $saved ::env(PATH) trim::settings trim::jobs
+        unset ::env(SPICE_USERINIT_DIR)
+    }
+    set most 0
+    set level 0
+    foreach line [split [viewFile activity $folder] \n] {
+        incr level [expr {$line eq "start" ? 1 : -1}]
+        set most [expr {max($most, $level)}]
+    }
+    return [list [lsort [dict keys $results]] $most [llength [lindex [dict get $results run0] 0]]]
+}
+
+test batch-all {five runs, two at once, all come back with their waveforms} -body {
+    batch_on slow_ngspice 5 2
+} -result {{run0 run1 run2 run3 run4} 2 1}
+
+test batch-failing {a run that fails stops the batch} -body {
+    batch_on failing_ngspice 3 2
+} -returnCodes error -match glob -result {ngspice failed in run run*}
+
 cleanupTests
