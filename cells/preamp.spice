@@ -21,8 +21,8 @@ XC1 vbn vss cap_cmim w=63.5u l=63.5u
 XC9 vbn vss cap_cmim w=63.5u l=63.5u
 XC10 vbn vss cap_cmim w=63.5u l=63.5u
 * load reference, 10 uA at the load density
-XMB2 vbp_ref vbp_ref vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
-* 0.5 V below the load reference leaves 0.54 V across the load and 0.2 V of margin on its cascode at the fast corner
+XMB2 vbp_ref vbp_ref vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* 0.5 V below the load reference leaves 0.62 V across the load and 0.1 V of margin on its cascode in low gain at the fast corner
 XR3 vbp_ref vcp vss rppd w=0.5u l=95u b=0
 * copy of the sink reference
 XMB3 vcp nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
@@ -54,14 +54,14 @@ XM3 fold vbn vss vss sg13_hv_nmos w=880u l=4u ng=88 as=173p ad=167.2p ps=74.6u p
 XM4 drive ibias fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * wide for a 0.2 V saturation voltage, so it stays saturated at the fast corner and keeps the gain there
 XM6 drive vcp load vdd sg13_hv_pmos w=200u l=1u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
-* 150 uA at gm/id 4 keeps its noise low, with a 0.33 V saturation voltage that leaves its cascode room at the fast corner
-XM5 load vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=9 as=20p ad=20p ps=24u pd=24u
+* 150 uA at gm/id 3.3 keeps its noise share near 3%
+XM5 load vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
 
 * follower
 * 200 uA, wide for a source-gate voltage under 0.75 V at slow
 XM7 vss drive out out sg13_hv_pmos w=600u l=0.4u ng=60 as=119.8p ad=114p ps=63.96u pd=22.8u
 * 200 uA, 20 times the load reference
-XM8 out vbp_ref vdd vdd sg13_hv_pmos w=120u l=2u ng=12 as=28.6p ad=22.8p ps=45.72u pd=4.56u
+XM8 out vbp_ref vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=21p ad=15.2p ps=44.2u pd=3.04u
 
 * high-gain compensation, trades phase margin at 10 pF against rise time at 30 pF
 XC7 drive vss cap_cmim w=8u l=8u
@@ -70,8 +70,8 @@ XC6 drive comp cap_cmim w=56u l=56u
 * on resistance small against 4.7 pF
 XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * comp hold
-* keeps comp at vdd while the switch is open, so closing it kicks nothing. a tenth of a 7.5 nA
-* reference gives some 40 Mohm and 1 fF at rest, so 4.7 pF stays off drive in high gain
+* keeps comp at vdd while the switch is open, so closing it kicks nothing. a tenth of a 4 to 8 nA
+* reference gives some 20 Mohm and 1 fF at rest, so 4.7 pF stays off drive in high gain
 XMH1 hold_bias vbn vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMH2 hold_bias hold_bias vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u
 XMH3 comp hold_bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
