@@ -3,7 +3,7 @@
 
 * shared references
 xbias vdd vss ibias_pre ibias_fb ibias_sh bias
-* each buffer's output is joined to the gate that senses it, which the buffer bench opens
+* the loop of each bias buffer is closed here, so that the buffer bench can open it
 xfbbias vdd vss ibias_fb vwell vhold vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_trim0
 + vwell hold_out hold_out vgf offset_sense offset_sense fbbias
 

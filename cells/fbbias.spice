@@ -38,7 +38,7 @@ XC2 vhold vss cap_cmim w=57.7u l=57.7u
 XC3 vhold vss cap_cmim w=57.7u l=57.7u
 
 * rf replica
-* four diode-connected units at 170 nA each give 2.5 Mohm a unit and 1.1 V of overdrive at slow
+* four diode-connected units at 180 nA each give 2.5 Mohm a unit and 1.1 V of overdrive at slow
 xrep1 vwell gate_replica gate_replica vwell vss rf_unit
 xrep2 vwell gate_replica gate_replica vwell vss rf_unit
 xrep3 vwell gate_replica gate_replica vwell vss rf_unit

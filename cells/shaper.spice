@@ -44,7 +44,7 @@ XRS6 ts1 ts2 vss rppd w=1u l=45.12u b=0
 XRS7 ts2 ts3 vss rppd w=1u l=50.37u b=0
 
 * ri and ci
-* taps of 0.80, 0.93, 1.08 and 1.25 times 119 kohm, switch included, give 1.8 mV/fC
+* taps of 0.80, 0.93, 1.08 and 1.25 times 119 kohm, switch included, give 1.85 mV/fC
 * seven 210 fF units and 0.2 pF of tap chain make ri ci equal to the cr constant within 2% at codes 1 and 2
 XRI1 out ri1 vss rppd w=1u l=45.49u b=0
 XRI2 ri1 ri2 vss rppd w=1u l=45.49u b=0
