@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 
 * references
 xbias vdd 0 ibias_pre ibias_fb ibias_sh bias
-xfbbias vdd 0 ibias_fb vwell vhold vgf vgp pzc3 pzc2 pzc1 pzc0 fbbias
+xfbbias vdd 0 ibias_fb vwell vhold vgf vgp pzc3 pzc2 pzc1 pzc0
++ vwell hold_out hold_out vgf offset_sense offset_sense fbbias
 
 * charge amplifier, opened between the follower and the feedback network
 xpreamp vdd 0 ibias_pre in amp_out hg vwell vhold vgf pre preamp
