@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias fbbias preamp pzc shaper
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan oppoint leakage gain-toggle crossings clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings clean
 
 all: build
 
@@ -39,11 +39,11 @@ leakage:
 
 # false charge of a gain change at idle and after a full-scale pulse
 gain-toggle:
-	$(SIGNOFF) sim signoff/afe.toml gain_toggle --corner slow,fast --out build/signoff/gain_toggle
+	$(SIGNOFF) sim signoff/afe.toml gain_toggle gain_toggle_pulse --corner typical,slow,fast --out build/signoff/gain_toggle
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings:
-	$(SIGNOFF) sim runs/crossings.toml pulse loop startup linearity -j 6 --out build/signoff/crossings \
+	$(SIGNOFF) sim runs/crossings.toml pulse loop startup linearity headroom buffers -j 6 --out build/signoff/crossings \
 		--corner fast_low_supply,slow_fast_passives,fast_slow_passives
 
 trim: build
@@ -52,6 +52,10 @@ trim: build
 # rate at which each amplitude reaches a change of 2%, outside CI; two runs at once
 rate-scan: build
 	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/rate_scan -jobs 2
+
+# tail per pzc code in candidate windows against the simulator's scatter, outside CI
+trim-resolution: build
+	tclsh scripts/trim.tcl resolution -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim_resolution -jobs 2
 
 # written aside first, so that a failed run leaves the committed table as it was
 oppoint: build

@@ -37,3 +37,40 @@ Start-up bench that voided its own run
 --------------------------------------
 
 When the operating point of the start-up bench fell into the zero-current state, the bench printed a line starting with "error:", which the sign-off tool reads as a simulator error, so the run gave no value instead of a failing figure, and the wrong-node fault was not counted as caught. The operating point is now steered with every node of the loop set near its live level, and a dead operating point is reported as a settling time of the whole run.
+
+The notes below come from the rework of the charge amplifier and the feedback network for rate, headroom, gain ratio, stability and noise. Figures are from ``signoff sim`` runs on the schematic of 2026-12-23, at the corner named in each note.
+
+Channel paralysis above the specified rate
+------------------------------------------
+
+With RfCf = 1 us a 2 pC train at 1 MHz lost 69% of its last pulse against the same train at 0.2 pC scaled by ten (typical, trim bench), because the mean current through the 5 Mohm units passed their saturation current and pre ran to its floor. The unit became five 9.4 um segments (2.53 Mohm at typical, 1.29 V of overdrive, 1.10 V at slow), so RfCf is 0.5 us, and the replica, Rp, Cx, the trim DAC, Rs, Ri and Ci were retuned. The change is now 0.3 to 0.5% at every corner.
+
+Gate lines that still moved
+---------------------------
+
+With a 1 Mohm rhigh feed and 400 fF at each unit's gate, vgp still swung 25 to 30 mV under the train, because its source was the 135 kohm DAC resistor behind a 35 kohm buffer, comparable to ten 1 Mohm feeds in parallel. vgf moved 15.6 mV in low gain against 2.9 mV in high gain, because the replica's source sits on vwell, which dipped 67 mV at each edge. The offset buffer now drives vgp itself with the offset set across its feedback resistor, the line and offset buffers run at 17 uA, and the replica node has 2 pF. The DAC resistor then had to rise to 168 kohm for a 1% step.
+
+Coupling through vwell
+----------------------
+
+The feedback units' channels coupled pre into vwell and vwell back into in through the well buffer's 25 kohm, which added about 5 fF to the high-gain feedback and lowered the gain ratio. 36 pF from vwell to vdd in the preamp's feedback network took it out and raised the ratio by about 3%. A further 10 pF on vwell inside the feedback bias left the operating point of the whole front end unsolvable at the slow corner (pulse, headroom, linearity and trim benches), so it was taken out again.
+
+Fragile operating point of the amplifier
+----------------------------------------
+
+A load of 90/2 together with the vwell capacitors tipped the typical operating point into the transient fallback, which left the high gain dead in the pulse bench. The load was returned to 60/2.
+
+Compensation plate hold that loaded drive
+-----------------------------------------
+
+A 0.5/60 PMOS holding the low-gain compensation plate, with its gate on the follower's source reference, cost 0.4% of the high gain through its gate and channel capacitance on drive. It was replaced by a nA reference mirrored down by ten, which costs nothing measurable. A change to low gain at idle now gives 9.7 fC at typical, where it gave 699 fC.
+
+Fold stack headroom, three attempts
+-----------------------------------
+
+The fold sink and cascode must keep 50 mV of saturation margin at full scale at the crossing of slow transistors with fast passives. Three attempts failed. A gain-boosted cascode with a PMOS-pair amplifier and a mirror load gave no operating point. The same with a resistive load and a diode floor converged in low gain but not in high gain. Resizing alone (sink 1760/6, cascode 300/1.5 and 400/1, a lower fold bias) cost 1 to 6 dB of open-loop gain and still left the cascode 20 to 65 mV short. The load cascode was widened to 200/1, which lifted the fast corner's open-loop gain from 80.5 to 88.9 dB. The fold sink also dips below its saturation voltage for an instant at the edge of a 4 pC pulse at every corner, because the input branch turns off and the cascode takes the whole sink current. The row stays open.
+
+Gain ratio, three attempts
+--------------------------
+
+The ratio is 19.73 to 19.77 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The row stays open.
