@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` ran it on a clean clone of commit 741a3f3 on 2026-12-23, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
+The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` ran it on a clean clone of commit 741a3f3 on 2026-12-23 for DR1 to DR10 and R1 to R4, and on a clean clone of commit ddf58a7 on 2026-12-23 for C1 to C10 and P1 to P5, where "bench run" is a ``signoff sim`` run of the named bench on the circuit of that commit the same day, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the front end was reviewed against the specification before any circ
      - With slow transistors and fast capacitors the preamp's high-impedance node fell below what its cascode and sink need at full scale.
      - high
      - Follower source-gate voltage at most 0.75 V at slow, cascode and sink headroom kept as a recorded run.
-     - ``make crossings`` runs the linearity bench there (run of 2026-12-23): at 4 pC drive falls to 0.43 V, while the fold node sits near 0.4 V, so the NMOS cascode leaves saturation at full scale. The INL is still 0.24%, and 0.21 to 0.25% at the other crossings. The cascode's headroom is open (preamp_drive_headroom).
+     - ``make crossings`` runs the linearity bench there (run of 2026-12-23): at 4 pC drive falls to 0.43 V, while the fold node sits near 0.4 V, so the NMOS cascode leaves saturation at full scale. The INL is still 0.24%, and 0.21 to 0.25% at the other crossings. The cascode's headroom is now the row fold_margin (C2), still open.
    * - DR3
      - In low gain at the slow corner the feedback units with wells at vdd saturated below the mean current of a 500 kHz train of 2 pC.
      - high
@@ -36,12 +36,12 @@ The plan of the front end was reviewed against the specification before any circ
      - The bandwidth target forced an input device of 26 pF, which pulled the fold pole down and the low-gain phase margin to 22 to 34 degrees.
      - high
      - Input device near inversion coefficient 0.3 with a PMOS cascode, 150 uA cascode branch, phase margin of at least 45 degrees.
-     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (CI run). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles and the noise shares are not printed yet, which is open (loop_poles).
+     - Loop bench in both gains at 10 and 30 pF at every corner: worst 49.4 degrees (slow, high gain, 10 pF) (CI run). Input device 6.79 mS, 2.68 pF, under 10 fF of gate-drain capacitance (``doc/oppoint.rst`` and the preamp's own run). The fold and follower poles are now printed (C6), the noise shares are open (noise_shares).
    * - DR6
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second is a listed miss. The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second was a listed miss. At RfCf = 0.5 us both return two codes (C1, P5). The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium
@@ -56,7 +56,7 @@ The plan of the front end was reviewed against the specification before any circ
      - A gain change injected a false event of 60 to 90% of full scale, and the compensation changed after the slices.
      - medium
      - Slice switches on the pre side, unused Cf plates held at a copy of the in level, compensation switched make-before-break.
-     - ``make gain-toggle`` runs ``benches/gain_toggle.sp`` at slow and fast and prints out's largest departure from the same run without the change, as charge at the new gain, converted with the typical gains of 1.76 and 0.092 mV/fC, so the slow and fast figures are within about 10% (run of 2026-12-23, schematic). Going to high gain at idle gives 4.4 fC (slow) and 11.8 fC (fast). Going to low gain at idle gives 829 and 399 fC, because the low-gain compensation capacitor's open plate floats at 0.8 V and kicks the high-impedance node when its switch closes, which is open (gain_toggle_kick). After a full-scale pulse the change moves pre by most of the pulse's step, 1.7 to 3.9 pC in low gain and 0.15 to 0.44 pC in high gain, so the gain must not change within about 3 us of a pulse.
+     - ``make gain-toggle`` runs ``benches/gain_toggle.sp`` at slow and fast and prints out's largest departure from the same run without the change, as charge at the new gain, converted with the typical gains of 1.76 and 0.092 mV/fC, so the slow and fast figures are within about 10% (run of 2026-12-23, schematic). Going to high gain at idle gives 4.4 fC (slow) and 11.8 fC (fast). Going to low gain at idle gives 829 and 399 fC, because the low-gain compensation capacitor's open plate floats at 0.8 V and kicks the high-impedance node when its switch closes, which was mended later (C4). After a full-scale pulse the change moves pre by most of the pulse's step, 1.7 to 3.9 pC in low gain and 0.15 to 0.44 pC in high gain, so the gain must not change within about 3 us of a pulse.
    * - DR10
      - The peaking-time adjust of about 8% a step could not bring the slow corner back inside 240 ns.
      - medium
@@ -82,3 +82,78 @@ The plan of the front end was reviewed against the specification before any circ
      - medium
      - Both figures are absolute values.
      - ``tests/measure.test`` checks the change against a known fall and a known rise. The model's figure is open (model).
+   * - C1
+     - Rate. With RfCf = 1 us a 2 pC train at 700 kHz lost half its amplitude and full-scale trains at 500 kHz about 80%, so the channel paralysed just above the specified rate.
+     - high
+     - Rf unit of five segments, 2.53 Mohm, RfCf = 0.5 us, 1.10 V of overdrive at slow, with the replica, Rp, Cx, DAC, Rs, Ri and Ci retuned.
+     - Row rate in the trim bench: 0.33% (typical), 0.39% (slow), 0.71% (fast) against 2% (bench run; the first cut gave 69% at typical). ``make rate-scan`` at typical: a 2% change is reached at 1.9 to 2.0 MHz for 2 pC and 0.87 to 0.93 MHz for 4 pC in low gain, 1.57 to 1.67 MHz for 100 fC and 0.82 to 0.87 MHz for 200 fC in high gain (run of 2026-12-23 on the first cut of the new feedback network, before the gate-line buffers changed). Full-scale trains at 500 kHz change by 0.48 to 1.14%.
+   * - C2
+     - Fold stack. The NMOS cascode was 0.16 V into triode at 4 pC at the crossing of slow transistors with fast passives, and the open-loop gain 80.5 dB at fast.
+     - high
+     - Load cascode widened to 200/1, so it stays saturated at fast. Three attempts at a regulated cascode or resizing failed (``doc/failures.rst``).
+     - Headroom bench, row fold_margin: -11 mV (typical), -16 mV (slow), -1 mV (fast) against 50, because the sink dips at the edge of a 4 pC pulse; -87 mV at the crossing (preamp bench run). Row open_loop_gain: 94.7, 93.6 and 88.9 dB against 90. Both open.
+   * - C3
+     - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
+     - high
+     - 36 pF on vwell removes the coupling from pre into in through the well buffer. Open-loop gain raised.
+     - Row gain_ratio_centre: 19.73 to 19.77 against 19.8 to 20.2 (bench run), open. The locked row is met.
+   * - C4
+     - The low-gain compensation plate floated in high gain, so a change to low gain at idle gave 400 to 830 fC.
+     - medium
+     - The plate is held at vdd by a nA current mirrored down by ten while its switch is open.
+     - Gain-toggle bench at typical, rows gain_change_to_low and gain_change_to_high: 9.7 fC (limit 40) and 2.29 fC (limit 2, open) (bench run). Other corners and mismatch samples are not recorded yet (gain_toggle_corners).
+   * - C5
+     - Gate lines summed the channel coupling of every connected unit, so vgf and vgp moved 23 to 57 mV and differently in the two gains.
+     - medium
+     - Each unit's gate is fed through its own 1 Mohm rhigh strip with 400 fF locally, the line and offset buffers run at 17 uA, and the offset buffer drives vgp itself.
+     - Trim bench at typical: vgf 4.5 and 0.4 mV, vgp 3.7 and 3.5 mV (low and high gain), the Rf unit's local gate 30.7 and 29.8 mV, an Rp unit's 44.8 and 43.9 mV, so every unit's gate moves alike in both gains (bench run).
+   * - C6
+     - Phase margin 49.4 degrees at slow with the dominant pole set by device capacitance.
+     - medium
+     - Loop bench prints the fold and follower poles. The drive node's capacitance is still mostly device capacitance, because a larger MIM there breaks the rise-time budget.
+     - Row preamp_margin: at least 56.2 degrees (slow, 10 pF) against 55; row fold_pole: fold pole at least 4.0 times the crossover; the follower pole is above 2 GHz; rise time 18.6 to 18.7 ns against 20 (bench runs).
+   * - C7
+     - Noise. 9.6 pF on in besides Cdet, with contributors that can go.
+     - medium
+     - ENC at 10, 20 and 30 pF and the fitted input capacitance are printed. No contributor was removed yet.
+     - Noise bench: ENC 0.188, 0.225 and 0.267 fC, input capacitance 10.9 pF against 8 (row input_capacitance, open); shares not printed (noise_shares, open).
+   * - C8
+     - The four buffers of the feedback bias had no stability shown, and the shaper loop was shown at one peak code.
+     - medium
+     - Loop-break ports on the feedback bias and a buffer bench; the loop bench runs the shaper at every code.
+     - Row buffer_stability: at least 65.9 degrees at every corner; shaper at least 58.8 degrees at every code and corner (bench runs).
+   * - C9
+     - The trim bench's figure code had no test with a known answer, and the train's peak picker no edge guard.
+     - medium
+     - Figure code moved into procedures, an edge guard in the peak picker, every pulse of the train and the signed tail of every case printed.
+     - ``tests/figures.test`` and ``tests/measure.test`` on synthetic CR-RC waves (CI run).
+   * - C10
+     - Overload and random arrivals not characterised.
+     - low
+     - Runs to come with the model.
+     - Open (overload_random_arrivals).
+   * - P1
+     - The coupling budget left out fb and the active slice's switch nodes.
+     - medium
+     - Every net joined to pre counts, judged from the extracted charge gain.
+     - Comes with the drawn core (core_layout).
+   * - P2
+     - vhold mismatch and leakage give gain-change charge beyond the row.
+     - high
+     - The row holds typical and nominal; the rest is reported.
+     - Typical row as C4; other corners and samples open (gain_toggle_corners).
+   * - P3
+     - A linear chain changes 4.2% at 1 MHz, so the rate row compares against the same train at a tenth scaled by ten.
+     - medium
+     - Rate figure built that way in the trim bench.
+     - As C1.
+   * - P4
+     - The input-capacitance budget was too small for the input device.
+     - medium
+     - Budget 8 pF.
+     - As C7, 10.9 pF, open.
+   * - P5
+     - At RfCf = 0.5 us one trim code moves the tail by only a few uV.
+     - low
+     - Resolution test (``make trim-resolution``); the pulse's own CR-RC tail is taken out before the sign is read.
+     - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returns two codes each way (CI run).
