@@ -41,7 +41,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second was a listed miss. At RfCf = 0.5 us both return two codes (C1, P5). The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second was a listed miss. On the first cut of the 0.5 us network both returned two codes, and on the final one Rp 2% high again returns one (P5). The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium
@@ -96,7 +96,7 @@ The plan of the front end was reviewed against the specification before any circ
      - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
      - high
      - 36 pF on vwell removes the coupling from pre into in through the well buffer. Open-loop gain raised.
-     - Row gain_ratio_centre: 19.73 to 19.77 against 19.8 to 20.2 (bench run), open. The locked row is met.
+     - Row gain_ratio_centre: 19.68 to 19.76 against 19.8 to 20.2 (bench run), open. The locked row is met.
    * - C4
      - The low-gain compensation plate floated in high gain, so a change to low gain at idle gave 400 to 830 fC.
      - medium
@@ -121,7 +121,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The four buffers of the feedback bias had no stability shown, and the shaper loop was shown at one peak code.
      - medium
      - Loop-break ports on the feedback bias and a buffer bench; the loop bench runs the shaper at every code.
-     - Row buffer_stability: at least 65.9 degrees at every corner; shaper at least 58.8 degrees at every code and corner (bench runs).
+     - Row buffer_stability: at least 65.9 degrees at typical and fast; at slow the buffer bench finds no operating point, so the row is open (buffer_stability). Shaper at least 58.8 degrees at every code and corner (bench runs).
    * - C9
      - The trim bench's figure code had no test with a known answer, and the train's peak picker no edge guard.
      - medium
@@ -156,4 +156,4 @@ The plan of the front end was reviewed against the specification before any circ
      - At RfCf = 0.5 us one trim code moves the tail by only a few uV.
      - low
      - Resolution test (``make trim-resolution``); the pulse's own CR-RC tail is taken out before the sign is read.
-     - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returns two codes each way (CI run).
+     - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returns two codes for Rp 2% low and one code for Rp 2% high, which stays a listed miss (CI run).

@@ -73,4 +73,4 @@ The fold sink and cascode must keep 50 mV of saturation margin at full scale at 
 Gain ratio, three attempts
 --------------------------
 
-The ratio is 19.73 to 19.77 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The row stays open.
+The ratio is 19.68 to 19.76 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The row stays open.

@@ -17,27 +17,43 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 741a3f3 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 4aa9204 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The extracted core is not drawn yet, so no figure comes from a layout or from the model.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 218.9 ns | fast | 192.8 to 218.9 | met (schematic; the extracted core is not drawn yet) |
-| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.235 fC | typical | | met |
-| ENC stretch goal | at most 0.2 fC | 0.235 fC | typical | | missed (stretch, gates nothing) |
-| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.091% | fast | 0 to 0.091 | met |
-| undershoot before trim (code 8), same conditions | at most 1% | 0.091% | fast | 0 to 0.091 | met (reported) |
-| amplitude change, last pulse of a 500 kHz train of 2 pC against the first, low gain, after trim | at most 2% | 0.24% | slow | 0.025 to 0.24 | met |
-| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.28% | slow | | met |
-| idle power | at most 4 mW | 3.19 mW | typical | | met |
+| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 218.5 ns | fast | 195.9 to 218.5 | met on the schematic |
+| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.225 fC | typical | | met |
+| ENC stretch goal | at most 0.2 fC | 0.225 fC | typical | | missed (stretch, gates nothing) |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.024% | fast | 0 to 0.024 | met |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.030% | fast | 0 to 0.030 | met (reported) |
+| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.17% | fast | 0.057 to 0.17 | met |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.16% | slow | | met |
+| idle power | at most 4 mW | 3.28 mW | typical | | met |
 | model against transistors, peak amplitude | at most 3% | | | | not measured, open |
-| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.762 mV/fC | typical | | met |
-| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.04 | fast | 19.04 to 19.23 | met |
-| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 49.4 deg | slow, 10 pF, high gain | 49.4 to 79.6 | met |
-| phase margin of the shaper | at least 45 deg | 58.8 deg | fast | 58.8 to 62.8 | met |
+| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.882 mV/fC | typical | | met |
+| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.68 | fast | 19.68 to 19.76 | met |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 56.1 deg | slow, 10 pF | 56.1 to 80.0 | met |
+| phase margin of the shaper, every peak code | at least 45 deg | 58.8 deg | fast, 30 pF | 58.8 to 64.7 | met |
 | start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
-| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.043% | typical, sample 5 | 0.017 to 0.043 | met |
+| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.0096% | typical, sample 7 | 0.0078 to 0.0096 | met |
 
-The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 8 at fast. The open items, with their reasons, are in `signoff/pending`.
+The project's own rows, the budgets of the design, are judged in the same run:
+
+| row | limit | worst | where | range over the runs | status |
+|---|---|---|---|---|---|
+| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.71% | fast | 0.33 to 0.71 | met |
+| preamp phase margin on the schematic | at least 55 deg | 56.1 deg | slow, 10 pF | 56.1 to 80.0 | met |
+| fold pole over crossover | at least 3 | 4.0 | slow, 10 pF | 4.0 to 8.5 | met |
+| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.7 ns | fast | 18.6 to 18.7 | met |
+| false charge of a change to low gain at idle | at most 40 fC | 9.7 fC | typical | | met |
+| false charge of a change to high gain at idle | at most 2 fC | 2.29 fC | typical | | missed, open |
+| open-loop gain | at least 90 dB | 88.9 dB | fast | 88.9 to 94.7 | missed, open |
+| gain ratio on the schematic | 19.8 to 20.2 | 19.68 | fast | 19.68 to 19.76 | missed, open |
+| fold sink and cascode margin at full scale | at least 50 mV | -16 mV | slow | -16 to -1 | missed, open |
+| input capacitance besides Cdet | at most 8 pF | 10.8 pF | typical | | missed, open |
+| phase margin of the four buffers of the feedback bias | at least 45 deg | | | | not measured at slow, open |
+
+The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 6 at fast (bench runs of commit ddf58a7's circuit). The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
