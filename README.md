@@ -104,16 +104,4 @@ Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshun
 
 ## Run times
 
-The CI run of 2026-12-23 (commit 741a3f3) took 19 minutes (1161 s) on 8 cores: 15 minutes for `signoff run` and 4.5 for the Tcl tests, of which the trim search on the three Rp copies takes almost all. Each bench's time at the typical corner in that run, with the other benches running beside it, was:
-
-| bench | time at typical |
-|---|---|
-| pulse (six transients) | 142 s |
-| noise (one transient and .noise) | 42 s |
-| power | 56 s |
-| loop, for each Cdet | 97 s |
-| startup, for each ramp | 2 s |
-| trim (peaking-time code, four search runs, 19 measuring runs) | 586 s |
-| trim_mismatch, for each of 8 samples | 270 to 424 s |
-
-The linearity bench runs at the slow corner only, where it took 249 s.
+The CI run of 2026-12-23 on a clean clone of commit d8da85d took 7.8 minutes (465 s) on 8 cores, `signoff run` and the Tcl tests together. The trim bench now takes about 3 minutes a corner (170 to 190 s in ``signoff sim`` runs of the same circuit), because its runs go four at once. Each bench's time at typical inside CI was not recorded in this run.
