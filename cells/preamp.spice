@@ -161,7 +161,7 @@ xrf in rf_end vgf vwell vss rf_unit
 XCF in cf_end cap_cmim w=11.5u l=11.5u
 
 * rf switch, left open when the slice is unused
-* minimum size, in series with 5 Mohm
+* minimum size, in series with 2.5 Mohm
 XM1 rf_end slice_en pre vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XM2 rf_end slice_en_b pre vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
