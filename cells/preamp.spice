@@ -111,7 +111,8 @@ XM29 hold_en_b hold_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p 
 
 * feedback slices
 * slice 1 is the high-gain feedback, built like the others with its switches held closed
-Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice
+* its cf is 1.4% short, for the high-gain loop's loss of charge gain (ratio 19.74 with equal units)
+Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice cf_length=11.34u
 Xslice2 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice3 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice4 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
@@ -154,11 +155,11 @@ XCW7 hold_en_b vss cparasitic c=40f
 .ends preamp_feedback
 
 * one feedback slice
-.subckt preamp_slice in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss
+.subckt preamp_slice in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss cf_length=11.5u
 
 * feedback units
 xrf in rf_end vgf vwell vss rf_unit
-XCF in cf_end cap_cmim w=11.5u l=11.5u
+XCF in cf_end cap_cmim w=11.5u l={cf_length}
 
 * rf switch, left open when the slice is unused
 * minimum size, in series with 2.5 Mohm
