@@ -7,8 +7,9 @@
 XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 
 * in-level replica
-* 13.4/0.5 at 2.2 uA is the preamp input's density (2400/0.5 at 395 uA), so vwell sits at the in level
-XM2 replica replica vdd vdd sg13_hv_pmos w=13.4u l=0.5u ng=2 as=6.43p ad=2.55p ps=28.72u pd=7.46u
+* 12.9/0.5 at 2.2 uA puts vhold within 0.2 mV of in at every corner. the input's own density (13.4/0.5)
+* left vhold 2 mV high, and the unused cf plates then put 8 fC into in at a change of gain
+XM2 replica replica vdd vdd sg13_hv_pmos w=12.9u l=0.5u ng=2 as=6.19p ad=2.45p ps=27.72u pd=7.2u
 XM3 replica ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * well buffer

@@ -171,8 +171,9 @@ XM3 cf_end slice_en pre vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=
 XM4 cf_end slice_en_b pre vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * cf hold to vhold
-* not to vwell, which the moving units' wells disturb during a pulse
-XM5 cf_end hold_en vhold vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM6 cf_end hold_en_b vhold vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* not to vwell, which the moving units' wells disturb during a pulse. 1.4 um takes up on closing
+* about the charge that the opening cf switch leaves on the plate (2 um left vhold 1.2 mV low)
+XM5 cf_end hold_en vhold vss sg13_hv_nmos w=1.4u l=0.45u ng=1 as=0.672p ad=0.672p ps=3.76u pd=3.76u
+XM6 cf_end hold_en_b vhold vdd sg13_hv_pmos w=1.4u l=0.4u ng=1 as=0.672p ad=0.672p ps=3.76u pd=3.76u
 
 .ends preamp_slice
