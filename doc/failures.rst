@@ -70,7 +70,12 @@ Fold stack headroom, three attempts
 
 The fold sink and cascode must keep 50 mV of saturation margin at full scale at the crossing of slow transistors with fast passives. Three attempts failed. A gain-boosted cascode with a PMOS-pair amplifier and a mirror load gave no operating point. The same with a resistive load and a diode floor converged in low gain but not in high gain. Resizing alone (sink 1760/6, cascode 300/1.5 and 400/1, a lower fold bias) cost 1 to 6 dB of open-loop gain and still left the cascode 20 to 65 mV short. The load cascode was widened to 200/1, which lifted the fast corner's open-loop gain from 80.5 to 88.9 dB. The fold sink also dips below its saturation voltage for an instant at the edge of a 4 pC pulse at every corner, because the input branch turns off and the cascode takes the whole sink current. The row stays open.
 
-Gain ratio, three attempts
---------------------------
+Gain ratio, three attempts and the fix
+--------------------------------------
 
-The ratio is 19.68 to 19.76 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The row stays open.
+The ratio was 19.68 to 19.76 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The high-gain loss is not a static capacitance across Cf, because the high-gain and low-gain tails after trim differ by under 0.01% of the pulse (trim bench at typical). The high-gain slice's Cf was then drawn 1.4% short (11.5 by 11.34 um), which gave 19.92 to 19.99 at the three corners (pulse bench) and moved the high-gain tails by about 35 uV, with the undershoot after trim at 0.011% (trim bench, typical).
+
+False charge of a change to high gain
+-------------------------------------
+
+A change to high gain at idle gave 2.29 fC at typical against 2 fC. vhold rested 2.1 mV above in, because the replica at the input's own density and the hold buffer's offset did not add to zero, and the 19 hold switches took channel charge from vhold and the plates as they closed and pulled both 1.2 mV low, while the opening Cf switches left charge on the plates in the other direction. Making the replica 12.9/0.5 put vhold within 0.2 mV of in at every corner, which alone gave 3.7 fC, because the hold switches then dominated. Hold switches of 1 um gave 4.0 fC of the other sign and 1.4 um gave 1.13 fC, with 7.1 fC going to low gain (copy of the gain-toggle bench that also saves pre, vhold and one plate, ``signoff sim`` at typical). At slow the figures are 1.04 and 2.28 fC. At fast the change to low gain gives 148 fC, because 20 nA of leakage through the one high-gain unit holds pre 49 mV below in, and the plates held at the in level meet pre when the slices close.
