@@ -10,8 +10,9 @@ Xfeedback vdd vss in fb high_gain vwell vhold vgf comp_en_b preamp_feedback
 .subckt preamp_amp vdd vss ibias in out comp_en_b
 
 * local bias
-* cascode gate 0.43 V above the sink gate
-XR1 ibias nbias_top vss rppd w=0.5u l=84u b=0
+* cascode gate 0.52 V above the sink gate, so the cascode has 2 V across it at the fast corner.
+* with more, its avalanche current and not its gds sets the output resistance
+XR1 ibias nbias_top vss rppd w=0.5u l=102u b=0
 * sink reference, 1/55 of the sink
 XMB1 nbias_top nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
 * 1 Mohm and 18 pF keep the reference noise out of the 55x mirror
@@ -48,8 +49,9 @@ XM1 casc1 in vdd vdd sg13_hv_pmos w=2400u l=0.5u ng=240 as=461.8p ad=456p ps=132
 XM2 fold vcp1 casc1 vdd sg13_hv_pmos w=400u l=0.5u ng=40 as=81.8p ad=76p ps=56.36u pd=15.2u
 
 * fold and cascode load
-* 550 uA, long for output resistance with 0.4 V across it
-XM3 fold vbn vss vss sg13_hv_nmos w=880u l=4u ng=88 as=173p ad=167.2p ps=74.6u pd=33.44u
+* 550 uA, long for output resistance with 0.45 V across it. 876 um and not 880 keeps the input
+* at 400 uA, so in stays at the level that vhold copies
+XM3 fold vbn vss vss sg13_hv_nmos w=876u l=4u ng=88 as=172.2p ad=166.4p ps=74.6u pd=33.44u
 * 150 uA, gm/gds near 250 sets most of the dc gain
 XM4 drive ibias fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * wide for a 0.2 V saturation voltage, so it stays saturated at the fast corner and keeps the gain there
