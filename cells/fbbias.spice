@@ -6,14 +6,21 @@
 * reference input
 XM1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 
+* reference filter
+* 1 Mohm and 10 pF put a 16 kHz corner between the generator's noise and every mirror below,
+* which took 6% of the ENC squared through the replica and the buffer tails
+XR4 ibias ibias_filter vss rhigh w=0.5u l=340u b=0
+XC7 ibias_filter vss cap_cmim w=57.7u l=57.7u
+XC8 ibias_filter vss cap_cmim w=57.7u l=57.7u
+
 * in-level replica
 * 12.9/0.5 at 2.2 uA puts vhold within 0.2 mV of in at every corner. the input's own density (13.4/0.5)
 * left vhold 2 mV high, and the unused cf plates then put 8 fC into in at a change of gain
 XM2 replica replica vdd vdd sg13_hv_pmos w=12.9u l=0.5u ng=2 as=6.19p ad=2.45p ps=27.72u pd=7.2u
-XM3 replica ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM3 replica ibias_filter vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * well buffer
-XM4 well_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
+XM4 well_tail ibias_filter vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
 XM5 well_mirror replica well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM6 vwell well_fb well_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 * load at the replica density, so both pair drains sit at the same level
@@ -22,7 +29,7 @@ XM8 vwell well_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps
 
 * hold buffer
 * a second copy of the in level holds the unused cf plates, away from the wells that the moving units disturb
-XM54 hold_tail ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
+XM54 hold_tail ibias_filter vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=1.52p ps=17.92u pd=8.76u
 XM55 hold_mirror replica hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM56 hold_out hold_fb hold_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u
 XM57 hold_mirror hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84p ps=56.68u pd=37.52u
@@ -44,14 +51,14 @@ xrep1 vwell gate_replica gate_replica vwell vss rf_unit
 xrep2 vwell gate_replica gate_replica vwell vss rf_unit
 xrep3 vwell gate_replica gate_replica vwell vss rf_unit
 xrep4 vwell gate_replica gate_replica vwell vss rf_unit
-XM9 gate_replica ibias vss vss sg13_hv_nmos w=2u l=5.9u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM9 gate_replica ibias_filter vss vss sg13_hv_nmos w=2u l=5.9u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * 2 pF holds the replica node through the short dips that the moving units put on vwell
 XC6 gate_replica vss cap_cmim w=36.5u l=36.5u
 * returns the replica current to vwell, so the well buffer carries no dc load
 XM10 vwell dac_bias vdd vdd sg13_hv_pmos w=7.6u l=8u ng=3 as=2.18p ad=2.18p ps=11.86u pd=11.86u
 
 * tail bias
-XM11 tail_bias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM11 tail_bias ibias_filter vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM12 tail_bias tail_bias vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * gate line buffer
@@ -79,12 +86,12 @@ XR1 vgp offset_sense vss rppd w=0.5u l=350u b=0
 * 1 pF across it keeps the sense node's pole out of the buffer loop, and a code settles in 0.2 us
 XC4 vgp offset_sense cap_cmim w=25.8u l=25.8u
 * takes out the seven steps that the three low bits send at code 8, so code 8 gives no offset
-XM23 offset_sense ibias vss vss sg13_hv_nmos w=2.3u l=8u ng=1 as=1.104p ad=1.104p ps=5.56u pd=5.56u
+XM23 offset_sense ibias_filter vss vss sg13_hv_nmos w=2.3u l=8u ng=1 as=1.104p ad=1.104p ps=5.56u pd=5.56u
 
 * dac reference
 * a bit's current goes to the sense node while the bit is low, so a higher code raises vgp
 * long devices keep the 90 nA unit current matched
-XM24 dac_bias ibias vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
+XM24 dac_bias ibias_filter vss vss sg13_hv_nmos w=2.6u l=8u ng=1 as=1.248p ad=1.248p ps=6.16u pd=6.16u
 XM25 dac_bias dac_bias vdd vdd sg13_hv_pmos w=8u l=8u ng=8 as=2.1p ad=1.52p ps=14.2u pd=11.04u
 
 * trim bit 0

@@ -25,8 +25,8 @@ XC10 vbn vss cap_cmim w=63.5u l=63.5u
 XMB2 vbp_ref vbp_ref vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 * 0.5 V below the load reference leaves 0.62 V across the load and 0.1 V of margin on its cascode in low gain at the fast corner
 XR3 vbp_ref vcp vss rppd w=0.5u l=95u b=0
-* copy of the sink reference
-XMB3 vcp nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
+* copy of the sink reference, from its filtered gate
+XMB3 vcp vbn vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
 * load gate filter
 XR4 vbp_ref vbp_filter vss rppd w=0.5u l=960u b=0
 XR7 vbp_filter vbp vss rppd w=0.5u l=960u b=0
@@ -35,12 +35,18 @@ XC2 vdd vbp cap_cmim w=60u l=60u
 XR5 vdd casc_ref vss rppd w=0.5u l=58u b=0
 * input cascode reference at its density
 XMB4 vcp1 vcp1 casc_ref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* copy of the sink reference
-XMB5 vcp1 nbias_top vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
+* copy of the sink reference, from its filtered gate
+XMB5 vcp1 vbn vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
 * cascode gate decoupling
 XC3 vdd vcp1 cap_cmim w=60u l=60u
 XC4 vdd vcp cap_cmim w=30u l=30u
 XC5 ibias vss cap_cmim w=30u l=30u
+* fold cascode gate filter
+* the generator's noise on ibias reached the fold node through the cascode gate, 15% of the
+* enc squared. 1 Mohm and 10 pF put a 16 kHz corner in that path
+XR8 ibias vbc vss rhigh w=0.5u l=340u b=0
+XC11 vbc vss cap_cmim w=57.7u l=57.7u
+XC12 vbc vss cap_cmim w=57.7u l=57.7u
 
 * input and its cascode
 * 400 uA at gm/id 17 gives 6.9 mS with 2.7 pF of gate
@@ -53,7 +59,7 @@ XM2 fold vcp1 casc1 vdd sg13_hv_pmos w=400u l=0.5u ng=40 as=81.8p ad=76p ps=56.3
 * at 400 uA, so in stays at the level that vhold copies
 XM3 fold vbn vss vss sg13_hv_nmos w=876u l=4u ng=88 as=172.2p ad=166.4p ps=74.6u pd=33.44u
 * 150 uA, gm/gds near 250 sets most of the dc gain
-XM4 drive ibias fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
+XM4 drive vbc fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * wide for a 0.2 V saturation voltage, so it stays saturated at the fast corner and keeps the gain there
 XM6 drive vcp load vdd sg13_hv_pmos w=200u l=1u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * 150 uA at gm/id 3.3 keeps its noise share near 3%

@@ -5,8 +5,12 @@
 * bias
 * 10 uA reference diode and mirrors at l=2u for the fold sink ratio
 XMN1 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* 1 Mohm and 10 pF keep the generator's noise off the fold sink, where it goes straight to out
+XRF1 ibias ibias_filter vss rhigh w=0.5u l=340u b=0
+XCF1 ibias_filter vss cap_cmim w=57.7u l=57.7u
+XCF2 ibias_filter vss cap_cmim w=57.7u l=57.7u
 * one unit feeds the pmos reference
-XMN2 pbias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMN2 pbias ibias_filter vss vss sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * pmos reference at 2.5 uA per 10 um keeps every pmos source near 0.14 V of saturation voltage
 XMP1 pbias pbias vdd vdd sg13_hv_pmos w=40u l=1u ng=4 as=13.4p ad=7.6p ps=42.68u pd=1.52u
 * half a unit biases the cascode gate
@@ -19,7 +23,7 @@ XMN3 ncas ncas vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd
 * it has less width than the preamp input's density gives, because its drain sits 2.6 V lower than that cascoded input's
 XMIN fold gate vdd vdd sg13_hv_pmos w=190u l=0.5u ng=19 as=44.8p ad=36.1p ps=70.8u pd=7.22u
 * six units sink the input and the cascode branch
-XMSINK fold ibias vss vss sg13_hv_nmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
+XMSINK fold ibias_filter vss vss sg13_hv_nmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
 * 0.2 V of saturation voltage leaves hz room to 0.6 V
 XMCAS hz ncas fold vss sg13_hv_nmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * 19 uA cascode branch drives the rising edge at hz
