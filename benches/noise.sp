@@ -11,6 +11,7 @@
 * results, made before the first analysis so that they outlive it
 compose detectors values 10p 20p 30p
 let enc = vector(3)
+let input_enc = vector(3)
 let shares = vector(21)
 let index = 0
 
@@ -238,20 +239,24 @@ while index < 3
   set volts_per_fc = "$&volts_per_fc"
 
   * output noise over the shaper's band and well beyond it
-  noise v(out) idet dec 20 1k 1g
+  noise v(out) idet dec 20 1k 1g 1
   let enc[index] = onoise_total / $volts_per_fc
   if $volts_per_fc <= 0
     echo "the pulse gave no output at cdet $&detector"
     let enc[index] = 1e3
   end
+
+  * the input device's own part, from the spectrum plot made just before
+  setplot previous
+  let cumulative = integ(onoise_n.xafe.xcore.xpreamp.xamp.xm1.nsg13_hv_pmos^2)
+  let input_enc[index] = sqrt(cumulative[length(cumulative) - 1]) / $volts_per_fc
   let index = index + 1
 end
 
-* enc squared is s^2 (cdet + cin)^2 + p^2, a parabola in cdet through the three points (cdet in pF)
-let squares = enc * enc
-let curvature = ((squares[2] - squares[1]) - (squares[1] - squares[0])) / 200
-let slope = (squares[1] - squares[0] - 300 * curvature) / 10
-let input_capacitance_pf = slope / (2 * curvature)
+* the input device's enc is its noise voltage times cdet + cin, a line in cdet (in pF)
+* a parabola through the total enc would take in the cross terms of noise that reaches out by several paths
+let input_slope = (input_enc[2] - input_enc[0]) / 20
+let input_capacitance_pf = mean(input_enc) / input_slope - 20
 let enc_fc = enc[1]
 let enc_10p_fc = enc[0]
 let enc_30p_fc = enc[2]
