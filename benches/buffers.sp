@@ -3,6 +3,10 @@
 .param gain=0 pzc_code=8 peak_code=1
 .param vp_well=0 ip_well=0 vp_hold=0 ip_hold=0 vp_line=0 ip_line=0 vp_offset=0 ip_offset=0
 
+* with the four probes in place, dynamic gmin stepping at its default factor of 10 fails at slow in low gain.
+* a factor of 20 reaches the same operating point as the closed front end
+.option gminfactor=20
+
 vdd vdd 0 {vdd}
 
 * feedback bias, each buffer opened at the gate that senses its output
