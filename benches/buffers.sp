@@ -41,6 +41,7 @@ xcw5 vgp 0 cparasitic c=40f
 vhg hg_source 0 {gain*vdd}
 rhg hg_source hg 1k
 .include trim_codes.spice
+.include tian.spice
 
 .control
 * driving side of each probe, in the order of the loop below
@@ -65,7 +66,7 @@ foreach buffer well hold line offset
   let i2 = i(vprobe_$buffer)
   alterparam ip_$buffer = 0
 
-  let loop = -1 / (1 - 1 / (2 * ({$voltage_run}.i1 * v2 - {$voltage_run}.v1 * i2) - {$voltage_run}.v1 - i2))
+  let loop = tian_loop({$voltage_run}.v1, {$voltage_run}.i1, v2, i2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
 

@@ -35,6 +35,7 @@ cout out 0 2p
 vhg hg_source 0 {gain*vdd}
 rhg hg_source hg 1k
 .include trim_codes.spice
+.include tian.spice
 
 .control
 * charge amplifier in each gain
@@ -55,7 +56,7 @@ foreach level 1 0
   ac dec 20 10 2g
   let v2 = v(amp_out)
   let i2 = i(vprobe_pre)
-  let loop = -1 / (1 - 1 / (2 * ({$voltage_run}.i1 * v2 - {$voltage_run}.v1 * i2) - {$voltage_run}.v1 - i2))
+  let loop = tian_loop({$voltage_run}.v1, {$voltage_run}.i1, v2, i2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
   let crossover = 0
@@ -130,7 +131,7 @@ foreach code 0 1 2 3
   ac dec 20 100 2g
   let v2 = v(sum)
   let i2 = i(vprobe_sh)
-  let loop = -1 / (1 - 1 / (2 * ({$voltage_run}.i1 * v2 - {$voltage_run}.v1 * i2) - {$voltage_run}.v1 - i2))
+  let loop = tian_loop({$voltage_run}.v1, {$voltage_run}.i1, v2, i2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
   let shaper_crossover = 0
