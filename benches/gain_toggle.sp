@@ -46,9 +46,11 @@ while index < 2
   reset
   tran 5n 12u
   let baseline = 0
+  let earlier = 1e3
   let highest = -1
 
   * settled baseline before the pulse, and the new gain from the pulse
+  meas tran earlier avg v(out) from=8.5u to=8.95u
   meas tran baseline avg v(out) from=9.5u to=9.95u
   meas tran highest max v(out) from=10u to=12u
   let volts_per_fc = (highest - baseline) / (charge * 1e15)
@@ -62,10 +64,18 @@ while index < 2
   let departure = abs(v(out) - baseline)
   let event_fc[index] = vecmax(departure * after) / volts_per_fc
   let full_scale = volts_per_fc * 2 * charge * 1e15
-  let outside = (departure gt 0.01 * full_scale) * after
+  let band = 0.01 * full_scale
+  let outside = (departure gt band) * after
   let settle_us[index] = 1e6 * (vecmax(time * outside) - 1u)
   if settle_us[index] < 0
     let settle_us[index] = 0
+  end
+
+  * a baseline that still moves by a tenth of the band in its last microsecond is no final level,
+  * so the whole window is reported. a tail of up to 10 us that passes this ends within the band
+  if abs(baseline - earlier) > 0.1 * band
+    echo "out still drifts before the pulse, so the whole window is taken as the settling time"
+    let settle_us[index] = 1e6 * (9.95u - 1u)
   end
   let index = index + 1
 end
