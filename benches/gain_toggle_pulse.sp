@@ -30,6 +30,14 @@ cout out 0 2p
 .control
 save v(out)
 
+* cases, made before the first analysis so that they outlive every run
+* charges: 200 fC is full scale in high gain and 4 pC in low gain
+compose charges values 200f 200f 4p 4p
+compose starts values 1 1 0 0
+compose times values 0.8u 2.3u 0.8u 2.3u
+let event_fc = vector(4)
+let when = 0
+
 * gain at half scale in each gain, for the conversion at the new gain
 compose gains values 1 0
 compose halves values 100f 2p
@@ -56,11 +64,6 @@ if vecmin(volts_per_fc) <= 0
 end
 
 * each case against the same pulse with no gain change, on one time grid
-* charges: 200 fC is full scale in high gain and 4 pC in low gain
-compose charges values 200f 200f 4p 4p
-compose starts values 1 1 0 0
-compose times values 0.8u 2.3u 0.8u 2.3u
-let event_fc = vector(4)
 let index = 0
 while index < 4
   let charge = charges[index]
