@@ -37,9 +37,16 @@ characterise:
 leakage:
 	$(SIGNOFF) sim signoff/afe.toml pulse --corner fast --at leakage=5e-8,1e-7 --out build/signoff/leakage
 
-# false charge of a gain change at idle and after a full-scale pulse
+# false charge and settling of a gain change at idle and after a full-scale pulse, at every corner,
+# then on mismatch samples at typical, outside CI; each run leaves spec/table.md and spec/values.csv.
+# Both runs are made even when the first reports a missed row, and the target then fails.
+GAIN_TOGGLE_OUT ?= build/signoff/gain_toggle
 gain-toggle:
-	$(SIGNOFF) sim signoff/afe.toml gain_toggle gain_toggle_pulse --corner typical,slow,fast --out build/signoff/gain_toggle
+	status=0; \
+	$(SIGNOFF) sim runs/gain_toggle.toml gain_toggle gain_toggle_pulse --corner typical,slow,fast --samples 0 -j 2 \
+		--out $(GAIN_TOGGLE_OUT)/corners || status=1; \
+	$(SIGNOFF) sim runs/gain_toggle.toml gain_toggle -j 2 --out $(GAIN_TOGGLE_OUT)/mismatch || status=1; \
+	exit $$status
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings:
