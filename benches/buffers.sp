@@ -3,6 +3,10 @@
 .param gain=0 pzc_code=8 peak_code=1
 .param vp_well=0 ip_well=0 vp_hold=0 ip_hold=0 vp_line=0 ip_line=0 vp_offset=0 ip_offset=0
 
+* with the four probes in place, dynamic gmin stepping at its default factor of 10 fails at slow in low gain.
+* a factor of 20 reaches the same operating point as the closed front end
+.option gminfactor=20
+
 vdd vdd 0 {vdd}
 
 * feedback bias, each buffer opened at the gate that senses its output
@@ -37,6 +41,7 @@ xcw5 vgp 0 cparasitic c=40f
 vhg hg_source 0 {gain*vdd}
 rhg hg_source hg 1k
 .include trim_codes.spice
+.include tian.spice
 
 .control
 * driving side of each probe, in the order of the loop below
@@ -61,7 +66,7 @@ foreach buffer well hold line offset
   let i2 = i(vprobe_$buffer)
   alterparam ip_$buffer = 0
 
-  let loop = -1 / (1 - 1 / (2 * ({$voltage_run}.i1 * v2 - {$voltage_run}.v1 * i2) - {$voltage_run}.v1 - i2))
+  let loop = tian_loop({$voltage_run}.v1, {$voltage_run}.i1, v2, i2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
 
