@@ -73,9 +73,36 @@ The fold sink and cascode must keep 50 mV of saturation margin at full scale at 
 Gain ratio, three attempts and the fix
 --------------------------------------
 
-The ratio was 19.68 to 19.76 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The high-gain loss is not a static capacitance across Cf, because the high-gain and low-gain tails after trim differ by under 0.01% of the pulse (trim bench at typical). The high-gain slice's Cf was then drawn 1.4% short (11.5 by 11.34 um), which gave 19.92 to 19.99 at the three corners (pulse bench) and moved the high-gain tails by about 35 uV, with the undershoot after trim at 0.011% (trim bench, typical).
+The ratio was 19.68 to 19.76 against 20 within 1%. The vwell decoupling gained about 3%. An ideal copy of every shared line in a scratch netlist reached only 19.77, and a T switch on the unused slices' Rf switches changed nothing. Turning the unused units' gates off would remove their channels from in, but it would move about 1 pC of channel charge into in at every gain change, so it was not done. The high-gain loss is not a static capacitance across Cf, because the high-gain and low-gain tails after trim differ by under 0.01% of the pulse (trim bench at typical). The high-gain slice's Cf was then drawn 1.4% short (11.5 by 11.34 um), which gave 19.92 to 19.99 at the three corners (pulse bench) and moved the high-gain tails by about 35 uV, with the undershoot after trim at 0.011% (trim bench, typical). The filter on the fold cascode gate (see below) lowered the high gain by 0.6%, to a ratio of 19.79 at fast, and the Cf is now 1.9% short (11.5 by 11.28 um), which gives 19.88 to 20.00 (pulse bench at the three corners).
 
 False charge of a change to high gain
 -------------------------------------
 
 A change to high gain at idle gave 2.29 fC at typical against 2 fC. vhold rested 2.1 mV above in, because the replica at the input's own density and the hold buffer's offset did not add to zero, and the 19 hold switches took channel charge from vhold and the plates as they closed and pulled both 1.2 mV low, while the opening Cf switches left charge on the plates in the other direction. Making the replica 12.9/0.5 put vhold within 0.2 mV of in at every corner, which alone gave 3.7 fC, because the hold switches then dominated. Hold switches of 1 um gave 4.0 fC of the other sign and 1.4 um gave 1.13 fC, with 7.1 fC going to low gain (copy of the gain-toggle bench that also saves pre, vhold and one plate, ``signoff sim`` at typical). At slow the figures are 1.04 and 2.28 fC. At fast the change to low gain gives 148 fC, because 20 nA of leakage through the one high-gain unit holds pre 49 mV below in, and the plates held at the in level meet pre when the slices close.
+
+Open-loop gain at the fast corner
+---------------------------------
+
+The open-loop gain was 88.9 dB at fast against 90. At 3.6 V drive rests high, so the fold cascode has 2.08 V across it, and its avalanche current (15 nA, changing by 7.5 per volt) added about 0.11 uS at drive, more than its channel conductance. A load cascode of 200/2 raised its own gm/gds but lifted the load node by 0.1 V and left the load with less margin, so the gain fell to 88.7 dB. A fold cascode of 200/3 gave 89.6 dB and put the fold pole at 2.92 times the crossover, below its row. A longer bias resistor (84 to 102 um) lifts the cascode gate and leaves 2.00 V across the cascode, which halves the avalanche current and gives the sink more voltage, so the gain is 91.4 dB at fast. The sink's lower conductance then raised the input current by 2.2 uA and moved in 0.32 mV away from the level vhold copies, so the sink is 876 um wide instead of 880 (loop, pulse and headroom benches at the three corners).
+
+Noise of the bias generator
+---------------------------
+
+The noise shares showed 22.6% of the ENC squared in the bias generator, nearly as much as the fold sink. It reached out through the fold cascode's gate, which sat on the raw ibias node with 1.35 pF, through the preamp's copies of the sink reference, through every mirror of the feedback bias and through the shaper's fold sink. Filtering only the cascode gate raised the ENC from 0.225 to 0.232 fC, because the paths had partly cancelled. With a 1 Mohm rhigh and 10 pF on the cascode gate, on the feedback bias mirrors and on the shaper's sink and reference, and the preamp's reference copies taken from the filtered sink gate, the generator's share is 0.7% and the ENC 0.196 fC (noise bench, typical). The cascode gate filter also held the cascode still at the edge of a full-scale pulse, so the fold margin rose to 82 mV at slow (headroom bench).
+
+Input capacitance, three attempts
+---------------------------------
+
+The capacitance on in besides Cdet is 10.2 pF against the 8 pF budget. About 3.5 pF is the input device with its overlaps (operating point), 3.3 pF the held Cf plates, 1.9 pF the unused Rf channels and 1.3 pF the test capacitor with its bottom plate (differences of the runs below), and the rest the high-gain Cf and wiring. Three changes were tried in scratch copies of the cells at typical, judged by the parabola fit then in use, which gave 10.8 pF for the circuit as it was. Holding the unused units' gates at vdd in high gain gave 8.9 pF, but moving their channel charge (about 88 fC a unit) through in gave 391 fC going to high gain and 463 fC going to low gain. Leaving the unused plates floating gave 7.6 pF, but 42 fC going to high gain, and a plate that has drifted to its leakage level put 8.2 pC into in when it was reconnected. A 1600/0.5 or 1200/0.5 input device saved 1.2 or 1.8 pF and raised the ENC, because the noise voltage rose faster than the capacitance fell. Holding the plates only around a gain change, with the drift that it allows in between, was not tried. The row stays open.
+
+The row's figure was first a parabola fitted through the total ENC at 10, 20 and 30 pF, which gave 10.8 pF. When the bias generator's noise was filtered it gave 13.6 pF with no capacitance changed, because noise that reaches out by several paths adds cross terms that are linear in Cdet. The bench now takes the figure from the input device's own share of the ENC, which is a line in Cdet, and gives 10.2 pF.
+
+Operating point of the buffer bench at slow
+-------------------------------------------
+
+With the four buffers opened by their probes, every gmin and source stepping schedule and the transient fallback failed at the slow corner, while the same netlist with the loops closed converged to the front end's levels, and so did any one probe alone. Nodesets and other iteration limits did not help. A gmin factor of 20 converges at every corner and at the crossings, with vwell and vgf within 40 nV of the closed front end, so the bench sets it. Factors 5 and 10 fail, so the bench is rerun at slow after every change of the feedback bias.
+
+Gain change after a pulse that never ran
+----------------------------------------
+
+Every case of the gain change after a full-scale pulse failed with an unknown vector, because the case lists were made after the first analysis, which dropped them from the plot. They are now made before it.
