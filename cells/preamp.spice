@@ -62,7 +62,7 @@ XM3 fold vbn vss vss sg13_hv_nmos w=876u l=4u ng=88 as=172.2p ad=166.4p ps=74.6u
 XM4 drive vbc fold vss sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 * wide for a 0.2 V saturation voltage, so it stays saturated at the fast corner and keeps the gain there
 XM6 drive vcp load vdd sg13_hv_pmos w=200u l=1u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
-* 150 uA at gm/id 3.3 keeps its noise share near 3%
+* 150 uA at gm/id 3.3 keeps its noise share near 2%
 XM5 load vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=6 as=17.2p ad=11.4p ps=43.44u pd=2.28u
 
 * follower
