@@ -56,7 +56,7 @@ The plan of the front end was reviewed against the specification before any circ
      - A gain change injected a false event of 60 to 90% of full scale, and the compensation changed after the slices.
      - medium
      - Slice switches on the pre side, unused Cf plates held at a copy of the in level, compensation switched make-before-break.
-     - ``make gain-toggle`` runs ``benches/gain_toggle.sp`` at slow and fast and prints out's largest departure from the same run without the change, as charge at the new gain, converted with the typical gains of 1.76 and 0.092 mV/fC, so the slow and fast figures are within about 10% (run of 2026-12-23, schematic). Going to high gain at idle gives 4.4 fC (slow) and 11.8 fC (fast). Going to low gain at idle gives 829 and 399 fC, because the low-gain compensation capacitor's open plate floats at 0.8 V and kicks the high-impedance node when its switch closes, which was mended later (C4). After a full-scale pulse the change moves pre by most of the pulse's step, 1.7 to 3.9 pC in low gain and 0.15 to 0.44 pC in high gain, so the gain must not change within about 3 us of a pulse.
+     - ``make gain-toggle`` runs the gain change at idle and after a full-scale pulse at every corner, each converted with the corner's own calibration pulse; its record is under P2 below the table. The first cut gave 4.4 and 11.8 fC going to high gain and 829 and 399 fC going to low gain at slow and fast (run of 2026-12-23), which C4 mended. After a full-scale pulse the change moves pre by most of the pulse's step, so the gain must not change within about 3 us of a pulse.
    * - DR10
      - The peaking-time adjust of about 8% a step could not bring the slow corner back inside 240 ns.
      - medium
@@ -86,22 +86,22 @@ The plan of the front end was reviewed against the specification before any circ
      - Rate. With RfCf = 1 us a 2 pC train at 700 kHz lost half its amplitude and full-scale trains at 500 kHz about 80%, so the channel paralysed just above the specified rate.
      - high
      - Rf unit of five segments, 2.53 Mohm, RfCf = 0.5 us, 1.10 V of overdrive at slow, with the replica, Rp, Cx, DAC, Rs, Ri and Ci retuned.
-     - Row rate in the trim bench: 0.33% (typical), 0.39% (slow), 0.71% (fast) against 2% (bench run; the first cut gave 69% at typical). ``make rate-scan`` at typical: a 2% change is reached at 1.9 to 2.0 MHz for 2 pC and 0.87 to 0.93 MHz for 4 pC in low gain, 1.57 to 1.67 MHz for 100 fC and 0.82 to 0.87 MHz for 200 fC in high gain (run of 2026-12-23 on the first cut of the new feedback network, before the gate-line buffers changed). Full-scale trains at 500 kHz change by 0.48 to 1.14%.
+     - Row rate in the trim bench: 0.37% (typical), 0.45% (slow), 0.79% (fast) against 2% (bench runs; the first cut gave 69% at typical). ``make rate-scan`` at typical (codes 1 and 7): a 2% change is reached between 1.90 and 2.03 MHz for 2 pC and between 0.87 and 0.93 MHz for 4 pC in low gain, and at the same rates for 100 fC and 200 fC in high gain (run of 2026-12-23 on the final circuit).
    * - C2
      - Fold stack. The NMOS cascode was 0.16 V into triode at 4 pC at the crossing of slow transistors with fast passives, and the open-loop gain 80.5 dB at fast.
      - high
-     - Load cascode widened to 200/1, so it stays saturated at fast. Three attempts at a regulated cascode or resizing failed (``doc/failures.rst``).
-     - Headroom bench, row fold_margin: -11 mV (typical), -16 mV (slow), -1 mV (fast) against 50, because the sink dips at the edge of a 4 pC pulse; -87 mV at the crossing (preamp bench run). Row open_loop_gain: 94.7, 93.6 and 88.9 dB against 90. Both open.
+     - Load cascode widened to 200/1. The cascode gate was raised (bias resistor 102 um) so the fold cascode's avalanche current no longer sets the gain at fast, and the cascode gate was filtered, which holds it still at a full-scale edge (``doc/failures.rst``).
+     - Row fold_margin: 82 mV at slow, 102 mV at typical, 133 mV at fast against 50 (bench runs). At the crossing of slow transistors with fast passives the cascode is 85 mV (200 fC) and 120 mV (4 pC) into triode, with an INL of 0.12% there (``make crossings``), open (fold_margin_crossing). Row open_loop_gain: 91.4 dB at fast, 90.6 dB at the fast-transistor, slow-passive crossing.
    * - C3
      - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
      - high
-     - 36 pF on vwell removes the coupling from pre into in through the well buffer. Open-loop gain raised.
-     - Row gain_ratio_centre: 19.68 to 19.76 against 19.8 to 20.2 (bench run), open. The locked row is met.
+     - 36 pF on vwell removes the coupling from pre into in through the well buffer. The high-gain slice's Cf is drawn 1.9% short for the high-gain loop's loss of charge gain.
+     - Row gain_ratio_centre: 19.88 to 20.00 at the three corners and 19.88 to 20.00 at the crossings (bench runs and ``make crossings``).
    * - C4
      - The low-gain compensation plate floated in high gain, so a change to low gain at idle gave 400 to 830 fC.
      - medium
-     - The plate is held at vdd by a nA current mirrored down by ten while its switch is open.
-     - Gain-toggle bench at typical, rows gain_change_to_low and gain_change_to_high: 9.7 fC (limit 40) and 2.29 fC (limit 2, open) (bench run). Other corners and mismatch samples are not recorded yet (gain_toggle_corners).
+     - The plate is held at vdd by a nA current mirrored down by ten while its switch is open. vhold is centred on the in level, and the plate hold switches are sized to take up the charge that the opening Cf switch leaves.
+     - Gain-toggle bench at typical, rows gain_change_to_low and gain_change_to_high: 7.1 fC (limit 40) and 1.0 fC (limit 2) (bench run). Other corners and mismatch samples under P2.
    * - C5
      - Gate lines summed the channel coupling of every connected unit, so vgf and vgp moved 23 to 57 mV and differently in the two gains.
      - medium
@@ -111,17 +111,17 @@ The plan of the front end was reviewed against the specification before any circ
      - Phase margin 49.4 degrees at slow with the dominant pole set by device capacitance.
      - medium
      - Loop bench prints the fold and follower poles. The drive node's capacitance is still mostly device capacitance, because a larger MIM there breaks the rise-time budget.
-     - Row preamp_margin: at least 56.2 degrees (slow, 10 pF) against 55; row fold_pole: fold pole at least 4.0 times the crossover; the follower pole is above 2 GHz; rise time 18.6 to 18.7 ns against 20 (bench runs).
+     - Row preamp_margin: at least 55.4 degrees (slow, 10 pF) against 55; row fold_pole: fold pole at least 4.7 times the crossover; the follower pole is above 2 GHz; rise time 17.9 to 18.2 ns against 20 (bench runs).
    * - C7
      - Noise. 9.6 pF on in besides Cdet, with contributors that can go.
      - medium
-     - ENC at 10, 20 and 30 pF and the fitted input capacitance are printed. No contributor was removed yet.
-     - Noise bench: ENC 0.188, 0.225 and 0.267 fC, input capacitance 10.9 pF against 8 (row input_capacitance, open); shares not printed (noise_shares, open).
+     - Noise shares printed. The bias generator's noise, 22.6% of the ENC squared, is filtered off the fold cascode gate, the preamp's reference copies, the feedback bias mirrors and the shaper's sink. Removing the unused units' channels or the held plates failed (``doc/failures.rst``).
+     - Noise bench at typical: ENC 0.157, 0.196 and 0.238 fC at 10, 20 and 30 pF, so the stretch goal of 0.2 fC is met. Input device 38% of the ENC squared, fold sink 18%, unused Rf units 14%, shaper 11%. Input capacitance 10.2 pF against 8 (row input_capacitance, open).
    * - C8
      - The four buffers of the feedback bias had no stability shown, and the shaper loop was shown at one peak code.
      - medium
      - Loop-break ports on the feedback bias and a buffer bench; the loop bench runs the shaper at every code.
-     - Row buffer_stability: at least 65.9 degrees at typical and fast; at slow the buffer bench finds no operating point, so the row is open (buffer_stability). Shaper at least 58.8 degrees at every code and corner (bench runs).
+     - Row buffer_stability: at least 65.9 degrees at every corner and crossing (bench runs; the bench sets a gmin factor of 20 to find the slow operating point). Shaper at least 59.6 degrees at every code, corner and crossing.
    * - C9
      - The trim bench's figure code had no test with a known answer, and the train's peak picker no edge guard.
      - medium
@@ -141,7 +141,7 @@ The plan of the front end was reviewed against the specification before any circ
      - vhold mismatch and leakage give gain-change charge beyond the row.
      - high
      - The row holds typical and nominal; the rest is reported.
-     - Typical row as C4; other corners and samples open (gain_toggle_corners).
+     - ``make gain-toggle`` at the three corners and on 16 mismatch samples at typical, recorded below the table.
    * - P3
      - A linear chain changes 4.2% at 1 MHz, so the rate row compares against the same train at a tenth scaled by ten.
      - medium
@@ -151,9 +151,46 @@ The plan of the front end was reviewed against the specification before any circ
      - The input-capacitance budget was too small for the input device.
      - medium
      - Budget 8 pF.
-     - As C7, 10.9 pF, open.
+     - As C7, 10.2 pF, open.
    * - P5
      - At RfCf = 0.5 us one trim code moves the tail by only a few uV.
      - low
      - Resolution test (``make trim-resolution``); the pulse's own CR-RC tail is taken out before the sign is read.
      - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returns two codes for Rp 2% low and one code for Rp 2% high, which stays a listed miss (CI run).
+
+Gain change record
+------------------
+
+``make gain-toggle`` on the final circuit (run of 2026-12-23, schematic). The false charge is out's largest departure after the change, at the new gain, and the settling time is the last time out lies outside 1% of the new gain's full scale. The rows gain_change_to_high and gain_change_to_low hold at typical only. The command exits non-zero because the same rows print as missed at fast and on the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - to low gain (fC)
+     - to high gain (fC)
+     - settling to low (us)
+     - settling to high (us)
+   * - typical
+     - 7.1
+     - 1.0
+     - 0
+     - 0
+   * - slow
+     - 2.3
+     - 0.97
+     - 0
+     - 0
+   * - fast, 20 nA of leakage
+     - 148
+     - 7.5
+     - 0.39
+     - 0.11
+   * - typical, 16 mismatch samples
+     - 7.0 to 31.7
+     - 1.7 to 22.7
+     - 0
+     - 0 to 0.99
+
+At fast the leakage through the one high-gain unit holds pre 49 mV below in, and the plates held at the in level meet pre when the slices close (P2). On the samples the mismatch between vhold and in sets the charge, and 14 of 16 samples exceed 2 fC going to high gain, so the blanking time after a gain change is 1 us. A change 0.5 us after a full-scale pulse gives 2.1 to 2.4 pC going to low gain and 0.22 to 0.36 pC going to high gain, and 2 us after it 0.13 to 0.27 pC and 38 to 159 fC.
+
