@@ -61,13 +61,13 @@ The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at sl
 |---|---|---|
 | in | analog input | detector anode, rests at vdd less one PMOS source-gate voltage (2.66 V at typical) |
 | test | analog input | test charge through an on-chip 1 pF MIM capacitor (2 pC for a 2 V step) |
-| out | analog output | positive pulse on a baseline 0.48 V below in, 1.76 mV/fC in high gain at typical, load up to 2 pF |
+| out | analog output | positive pulse on a baseline 0.47 V below in, 1.90 mV/fC in high gain at typical, load up to 2 pF |
 | high_gain | digital input | 1 selects 200 fF and 2.5 Mohm, 0 selects 4 pF and 125 kohm |
 | pzc_trim[3:0] | digital input | Rp gate offset, offset binary, about 1% of Rp a step, code 8 gives none |
 | peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-Digital inputs are CMOS levels of vdd. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
+Digital inputs are CMOS levels of vdd. The reference filters of the preamp, the feedback bias and the shaper have a 10 us time constant, so after power-up the front end's bias follows the generator by some tens of microseconds; this delay was not simulated. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
 
 ## Blocks
 
@@ -77,10 +77,10 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 |---|---|
 | rf_unit | feedback resistor unit, five 0.3 x 9.4 um sg13_hv PMOS segments in triode, its gate fed through its own 1 Mohm rhigh strip and decoupled by 400 fF |
 | bias | constant-gm generator with an rppd resistor and a start-up circuit, three cascoded 10 uA reference outputs |
-| fbbias | vwell (buffered in level for the units' wells), vhold (filtered in level for unused Cf plates), vgf from four diode-connected replica units through a 17 uA buffer, vgp from a second buffer whose feedback resistor carries a 4-bit current DAC, and loop-break ports for the four buffers |
-| preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately, compensation switched make-before-break with its open plate held at vdd by a nA mirror, 36 pF from vwell to vdd |
+| fbbias | every mirror fed through a 1 Mohm, 10 pF reference filter, vwell (buffered in level for the units' wells), vhold (filtered in level for unused Cf plates), vgf from four diode-connected replica units through a 17 uA buffer, vgp from a second buffer whose feedback resistor carries a 4-bit current DAC, and loop-break ports for the four buffers |
+| preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately (the high-gain slice's Cf 1.9% short), the fold cascode gate and the reference copies filtered, compensation switched make-before-break with its open plate held at vdd by a nA mirror, 36 pF from vwell to vdd |
 | pzc | ten units as Rp, ten 200 fF MIM units as Cp, Cx at x |
-| shaper | tapped Rs and Ri with the peaking-time switches on the summing-node side, PMOS-input folded cascode and follower, Ri in parallel with Ci, baseline current from an rppd resistor |
+| shaper | reference filter on the fold sink, tapped Rs and Ri with the peaking-time switches on the summing-node side, PMOS-input folded cascode and follower, Ri in parallel with Ci, baseline current from an rppd resistor |
 | core | preamp and pzc, the cell that will be drawn |
 | afe | every block and the 1 pF test capacitor |
 
@@ -90,7 +90,7 @@ The preamp and the shaper bring out both sides of their loop (pre and fb, sum an
 
 Two commands do all of the set-up and the work. `make characterise` runs every bench at the typical corner and prints its figures. `make check` is the test command: it runs `signoff run` whole on every configuration in `signoff/` and then the Tcl tests, and prints the list of open items. `.ci/run` installs what the tests use and calls `make check`.
 
-`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make rate-scan` trims at the same corner and then finds, by bisection, the rate at which half scale and full scale in each gain (2 and 4 pC, 100 and 200 fC) reach a change of 2%, the last pulse of a train against the same train at one tenth scaled by ten; another corner is given as `TRIM_CORNER`. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage, `make gain-toggle` the false charge of a gain change at idle and after a full-scale pulse at every corner, `make trim-resolution` the tail per PZC code in candidate windows against the simulator's scatter, and `make crossings` the pulse, loop, start-up, linearity, headroom and buffer benches at the crossings of the ranges (fast transistors at 3.0 V and 70 C, and slow transistors with fast passives and the reverse), whose corners `runs/crossings.toml` adds to the configuration. These runs are outside CI, and their results are recorded in `doc/design_review.rst`.
+`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make rate-scan` trims at the same corner and then finds, by bisection, the rate at which half scale and full scale in each gain (2 and 4 pC, 100 and 200 fC) reach a change of 2%, the last pulse of a train against the same train at one tenth scaled by ten; another corner is given as `TRIM_CORNER`. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage. `make gain-toggle` runs the false charge of a gain change at idle and after a full-scale pulse at every corner, and at idle on 16 mismatch samples at typical (`runs/gain_toggle.toml`); it exits non-zero while any printed row misses, which the samples and the fast corner do. `make trim-resolution` runs the tail per PZC code in candidate windows against the simulator's scatter, and `make crossings` the pulse, loop, start-up, linearity, headroom and buffer benches at the crossings of the ranges (fast transistors at 3.0 V and 70 C, and slow transistors with fast passives and the reverse), whose corners `runs/crossings.toml` adds to the configuration. These runs are outside CI, and their results are recorded in `doc/design_review.rst`.
 
 ## Sign-off
 
