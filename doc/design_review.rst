@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` ran it on a clean clone of commit 741a3f3 on 2026-12-23 for DR1 to DR10 and R1 to R4, and on a clean clone of commit ddf58a7 on 2026-12-23 for C1 to C10 and P1 to P5, where "bench run" is a ``signoff sim`` run of the named bench on the circuit of that commit the same day, and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
+The plan of the front end was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second set of cases came later from reading the plan and the specification. Each finding below that held for the plan has a test or a run. Results are from the schematic. "CI run" is ``signoff run signoff/afe.toml`` as ``.ci/run`` ran it on a clean clone of commit 741a3f3 on 2026-12-23 for DR1 to DR10 and R1 to R4, and on a clean clone of commit 6bd6585 on 2026-12-23 for C1 to C10 and P1 to P5, where "bench run" is a ``signoff sim`` run of the named bench on the circuit of that commit the same day (its cells are those of commit 65ce4c1), and "open" marks a test or run that is on the list of open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

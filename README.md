@@ -17,43 +17,43 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 4aa9204 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The extracted core is not drawn yet, so no figure comes from a layout or from the model.
+Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 6bd6585 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The extracted core is not drawn yet, so no figure comes from a layout or from the model.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 218.5 ns | fast | 195.9 to 218.5 | met on the schematic |
-| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.225 fC | typical | | met |
-| ENC stretch goal | at most 0.2 fC | 0.225 fC | typical | | missed (stretch, gates nothing) |
-| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.024% | fast | 0 to 0.024 | met |
-| undershoot before trim (code 8), same conditions | at most 1% | 0.030% | fast | 0 to 0.030 | met (reported) |
-| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.17% | fast | 0.057 to 0.17 | met |
-| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.16% | slow | | met |
+| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 213.9 ns | fast | 195.6 to 213.9 | met on the schematic |
+| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.196 fC | typical | | met |
+| ENC stretch goal | at most 0.2 fC | 0.196 fC | typical | | met |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.045% | fast | 0 to 0.045 | met |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.074% | fast | 0 to 0.074 | met (reported) |
+| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.17% | fast | 0.082 to 0.17 | met |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.18% | slow | | met |
 | idle power | at most 4 mW | 3.28 mW | typical | | met |
 | model against transistors, peak amplitude | at most 3% | | | | not measured, open |
-| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.882 mV/fC | typical | | met |
-| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.68 | fast | 19.68 to 19.76 | met |
-| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 56.1 deg | slow, 10 pF | 56.1 to 80.0 | met |
-| phase margin of the shaper, every peak code | at least 45 deg | 58.8 deg | fast, 30 pF | 58.8 to 64.7 | met |
+| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.902 mV/fC | typical | | met |
+| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.88 | fast | 19.88 to 19.99 | met |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 55.6 deg | slow, 10 pF | 55.6 to 80.4 | met |
+| phase margin of the shaper, every peak code | at least 45 deg | 59.8 deg | fast, 30 pF | 59.8 to 65.6 | met |
 | start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
-| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.0096% | typical, sample 7 | 0.0078 to 0.0096 | met |
+| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.051% | typical, sample 2 | 0.022 to 0.051 | met |
 
 The project's own rows, the budgets of the design, are judged in the same run:
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.71% | fast | 0.33 to 0.71 | met |
-| preamp phase margin on the schematic | at least 55 deg | 56.1 deg | slow, 10 pF | 56.1 to 80.0 | met |
-| fold pole over crossover | at least 3 | 4.0 | slow, 10 pF | 4.0 to 8.5 | met |
-| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.7 ns | fast | 18.6 to 18.7 | met |
-| false charge of a change to low gain at idle | at most 40 fC | 9.7 fC | typical | | met |
-| false charge of a change to high gain at idle | at most 2 fC | 2.29 fC | typical | | missed, open |
-| open-loop gain | at least 90 dB | 88.9 dB | fast | 88.9 to 94.7 | missed, open |
-| gain ratio on the schematic | 19.8 to 20.2 | 19.68 | fast | 19.68 to 19.76 | missed, open |
-| fold sink and cascode margin at full scale | at least 50 mV | -16 mV | slow | -16 to -1 | missed, open |
-| input capacitance besides Cdet | at most 8 pF | 10.8 pF | typical | | missed, open |
-| phase margin of the four buffers of the feedback bias | at least 45 deg | | | | not measured at slow, open |
+| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.79% | fast | 0.37 to 0.79 | met |
+| preamp phase margin on the schematic | at least 55 deg | 55.6 deg | slow, 10 pF | 55.6 to 80.4 | met |
+| fold pole over crossover | at least 3 | 4.7 | slow, 10 pF | 4.7 to 10.9 | met |
+| open-loop gain | at least 90 dB | 91.4 dB | fast | 91.4 to 96.9 | met |
+| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 96.7 | met |
+| gain ratio on the schematic | 19.8 to 20.2 | 19.88 | fast | 19.88 to 19.99 | met |
+| fold sink and cascode margin at full scale | at least 50 mV | 82 mV | slow | 82 to 133 | met |
+| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.3 ns | slow | 18.1 to 18.3 | met |
+| false charge of a change to high gain at idle | at most 2 fC | 1.00 fC | typical | | met |
+| false charge of a change to low gain at idle | at most 40 fC | 7.1 fC | typical | | met |
+| input capacitance besides Cdet | at most 8 pF | 10.2 pF | typical | | missed, open |
 
-The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 6 at fast (bench runs of commit ddf58a7's circuit). The open items, with their reasons, are in `signoff/pending`.
+The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 5 at fast (same CI run). Outside CI, at the crossing of slow transistors with fast passives the fold cascode is 120 mV into triode at 4 pC (`make crossings`, recorded in `doc/design_review.rst`), which stays open. The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -104,4 +104,4 @@ Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshun
 
 ## Run times
 
-The CI run of 2026-12-23 on a clean clone of commit d8da85d took 7.8 minutes (465 s) on 8 cores, `signoff run` and the Tcl tests together. The trim bench now takes about 3 minutes a corner (170 to 190 s in ``signoff sim`` runs of the same circuit), because its runs go four at once. Each bench's time at typical inside CI was not recorded in this run.
+The CI run of 2026-12-23 on a clean clone of commit 6bd6585 took 11.0 minutes (657 s) on 8 cores. The spec group of `signoff run` took 527 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded in this run. Outside CI, `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s.
