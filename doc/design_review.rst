@@ -91,7 +91,7 @@ The plan of the front end was reviewed against the specification before any circ
      - Fold stack. The NMOS cascode was 0.16 V into triode at 4 pC at the crossing of slow transistors with fast passives, and the open-loop gain 80.5 dB at fast.
      - high
      - Load cascode widened to 200/1. The cascode gate was raised (bias resistor 102 um) so the fold cascode's avalanche current no longer sets the gain at fast, and the cascode gate was filtered, which holds it still at a full-scale edge (``doc/failures.rst``).
-     - Row fold_margin: 82 mV at slow, 102 mV at typical, 133 mV at fast against 50 (bench runs). At the crossing of slow transistors with fast passives the cascode is 85 mV (200 fC) and 120 mV (4 pC) into triode, with an INL of 0.12% there (``make crossings``), open (fold_margin_crossing). Row open_loop_gain: 91.4 dB at fast, 90.6 dB at the fast-transistor, slow-passive crossing.
+     - Row fold_margin: 82 mV at slow and 133 mV at fast against 50 (CI run). At the crossing of slow transistors with fast passives the cascode is 85 mV (200 fC) and 120 mV (4 pC) into triode, with an INL of 0.12% there (``make crossings``), open (fold_margin_crossing). Row open_loop_gain: 91.4 dB at fast (CI run), 90.6 dB at the fast-transistor, slow-passive crossing.
    * - C3
      - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
      - high
@@ -111,7 +111,7 @@ The plan of the front end was reviewed against the specification before any circ
      - Phase margin 49.4 degrees at slow with the dominant pole set by device capacitance.
      - medium
      - Loop bench prints the fold and follower poles. The drive node's capacitance is still mostly device capacitance, because a larger MIM there breaks the rise-time budget.
-     - Row preamp_margin: at least 55.4 degrees (slow, 10 pF) against 55; row fold_pole: fold pole at least 4.7 times the crossover; the follower pole is above 2 GHz; rise time 17.9 to 18.2 ns against 20 (bench runs).
+     - Row preamp_margin: at least 55.6 degrees (slow, 10 pF) against 55; row fold_pole: fold pole at least 4.7 times the crossover; rise time 18.1 to 18.3 ns against 20 (CI run). The follower pole is above 2 GHz (bench runs).
    * - C7
      - Noise. 9.6 pF on in besides Cdet, with contributors that can go.
      - medium
@@ -121,7 +121,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The four buffers of the feedback bias had no stability shown, and the shaper loop was shown at one peak code.
      - medium
      - Loop-break ports on the feedback bias and a buffer bench; the loop bench runs the shaper at every code.
-     - Row buffer_stability: at least 65.9 degrees at every corner and crossing (bench runs; the bench sets a gmin factor of 20 to find the slow operating point). Shaper at least 59.6 degrees at every code, corner and crossing.
+     - Row buffer_stability: at least 65.7 degrees at the three corners (CI run) and 65.9 degrees at the crossings (``make crossings``); the bench sets a gmin factor of 20 to find the slow operating point. Shaper at least 59.6 degrees at every code, corner and crossing.
    * - C9
      - The trim bench's figure code had no test with a known answer, and the train's peak picker no edge guard.
      - medium
