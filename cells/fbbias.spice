@@ -14,7 +14,7 @@ XC7 ibias_filter vss cap_cmim w=57.7u l=57.7u
 XC8 ibias_filter vss cap_cmim w=57.7u l=57.7u
 
 * in-level replica
-* 12.9/0.5 at 2.2 uA puts vhold within 0.2 mV of in at every corner. the input's own density (13.4/0.5)
+* 12.9/0.5 at 2.2 uA centres vhold on in. the input's own density (13.4/0.5)
 * left vhold 2 mV high, and the unused cf plates then put 8 fC into in at a change of gain
 XM2 replica replica vdd vdd sg13_hv_pmos w=12.9u l=0.5u ng=2 as=6.19p ad=2.45p ps=27.72u pd=7.2u
 XM3 replica ibias_filter vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u

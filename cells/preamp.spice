@@ -119,7 +119,7 @@ XM29 hold_en_b hold_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p 
 
 * feedback slices
 * slice 1 is the high-gain feedback, built like the others with its switches held closed
-* its cf is 1.9% short, for the high-gain loop's loss of charge gain (ratio 19.5 to 19.7 with equal units)
+* its cf is 1.9% short, for the high-gain loop's loss of charge gain (equal units gave 19.7)
 Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice cf_length=11.28u
 Xslice2 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice3 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
