@@ -25,6 +25,7 @@ if $other_plot ne 0
   quit 1
 end
 setplot noise1
+* every power below is a square, so its running integral ends at its largest value
 let cumulative = integ(onoise_spectrum^2)
 let total = cumulative[length(cumulative) - 1]
 if total <= 0
@@ -34,65 +35,55 @@ end
 
 * preamp input
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm1.nsg13_hv_pmos^2
-let cumulative = integ(power)
-let shares[0] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[0] = 100 * vecmax(integ(power)) / total
 
 * input cascode
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm2.nsg13_hv_pmos^2
-let cumulative = integ(power)
-let shares[1] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[1] = 100 * vecmax(integ(power)) / total
 
 * fold sink
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm3.nsg13_hv_nmos^2
-let cumulative = integ(power)
-let shares[2] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[2] = 100 * vecmax(integ(power)) / total
 
 * fold cascode
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm4.nsg13_hv_nmos^2
-let cumulative = integ(power)
-let shares[3] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[3] = 100 * vecmax(integ(power)) / total
 
 * load
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm5.nsg13_hv_pmos^2
-let cumulative = integ(power)
-let shares[4] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[4] = 100 * vecmax(integ(power)) / total
 
 * load cascode
 let power = onoise_n.xafe.xcore.xpreamp.xamp.xm6.nsg13_hv_pmos^2
-let cumulative = integ(power)
-let shares[5] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[5] = 100 * vecmax(integ(power)) / total
 
 * follower and its source
 let power = 0 * frequency
 foreach device xm7.nsg13_hv_pmos xm8.nsg13_hv_pmos
   let power = power + onoise_n.xafe.xcore.xpreamp.xamp.{$device}^2
 end
-let cumulative = integ(power)
-let shares[6] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[6] = 100 * vecmax(integ(power)) / total
 
 * preamp local references
 let power = 0 * frequency
 foreach device xr1.nr1 xr3.nr1 xr5.nr1 xmb1.nsg13_hv_nmos xmb2.nsg13_hv_pmos xmb3.nsg13_hv_nmos xmb4.nsg13_hv_pmos xmb5.nsg13_hv_nmos
   let power = power + onoise_n.xafe.xcore.xpreamp.xamp.{$device}^2
 end
-let cumulative = integ(power)
-let shares[7] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[7] = 100 * vecmax(integ(power)) / total
 
 * sink and load gate filters
 let power = 0 * frequency
 foreach device xr2.nr1 xr6.nr1 xr4.nr1 xr7.nr1
   let power = power + onoise_n.xafe.xcore.xpreamp.xamp.{$device}^2
 end
-let cumulative = integ(power)
-let shares[8] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[8] = 100 * vecmax(integ(power)) / total
 
 * high-gain slice with its closed switches
 let power = 0 * frequency
 foreach device xrf.xm1.nsg13_hv_pmos xrf.xm2.nsg13_hv_pmos xrf.xm3.nsg13_hv_pmos xrf.xm4.nsg13_hv_pmos xrf.xm5.nsg13_hv_pmos xrf.xr1.nr1 xm1.nsg13_hv_nmos xm2.nsg13_hv_pmos xm3.nsg13_hv_nmos xm4.nsg13_hv_pmos xm5.nsg13_hv_nmos xm6.nsg13_hv_pmos
   let power = power + onoise_n.xafe.xcore.xpreamp.xfeedback.xslice1.{$device}^2
 end
-let cumulative = integ(power)
-let shares[9] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[9] = 100 * vecmax(integ(power)) / total
 
 * unused units, slices 2 to 20
 let power = 0 * frequency
@@ -103,8 +94,7 @@ while slice <= 20
   end
   let slice = slice + 1
 end
-let cumulative = integ(power)
-let shares[10] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[10] = 100 * vecmax(integ(power)) / total
 
 * switches of the unused slices
 let power = 0 * frequency
@@ -115,24 +105,21 @@ while slice <= 20
   end
   let slice = slice + 1
 end
-let cumulative = integ(power)
-let shares[11] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[11] = 100 * vecmax(integ(power)) / total
 
 * held-plate line, hold buffer and filter
 let power = 0 * frequency
 foreach device xm54.nsg13_hv_nmos xm55.nsg13_hv_nmos xm56.nsg13_hv_nmos xm57.nsg13_hv_pmos xm58.nsg13_hv_pmos xr2.nr1 xr3.nr1
   let power = power + onoise_n.xafe.xfbbias.{$device}^2
 end
-let cumulative = integ(power)
-let shares[12] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[12] = 100 * vecmax(integ(power)) / total
 
 * well line, in-level replica, buffer and current return
 let power = 0 * frequency
 foreach device xm2.nsg13_hv_pmos xm3.nsg13_hv_nmos xm4.nsg13_hv_nmos xm5.nsg13_hv_nmos xm6.nsg13_hv_nmos xm7.nsg13_hv_pmos xm8.nsg13_hv_pmos xm10.nsg13_hv_pmos xm24.nsg13_hv_nmos xm25.nsg13_hv_pmos
   let power = power + onoise_n.xafe.xfbbias.{$device}^2
 end
-let cumulative = integ(power)
-let shares[13] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[13] = 100 * vecmax(integ(power)) / total
 
 * gate line, rf replica and line buffer
 let power = 0 * frequency
@@ -146,16 +133,14 @@ while unit <= 4
   end
   let unit = unit + 1
 end
-let cumulative = integ(power)
-let shares[14] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[14] = 100 * vecmax(integ(power)) / total
 
 * offset line, buffer and resistor
 let power = 0 * frequency
 foreach device xm18.nsg13_hv_pmos xm19.nsg13_hv_pmos xm20.nsg13_hv_pmos xm21.nsg13_hv_nmos xm22.nsg13_hv_nmos xm23.nsg13_hv_nmos xr1.nr1
   let power = power + onoise_n.xafe.xfbbias.{$device}^2
 end
-let cumulative = integ(power)
-let shares[15] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[15] = 100 * vecmax(integ(power)) / total
 
 * rp units
 let power = 0 * frequency
@@ -166,21 +151,18 @@ while unit <= 10
   end
   let unit = unit + 1
 end
-let cumulative = integ(power)
-let shares[16] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[16] = 100 * vecmax(integ(power)) / total
 
 * bias generator
 let power = 0 * frequency
 foreach device xm1.nsg13_hv_nmos xm2.nsg13_hv_nmos xr1.nr1 xm3.nsg13_hv_pmos xm4.nsg13_hv_pmos xm6.nsg13_hv_pmos xm7.nsg13_hv_pmos xm8.nsg13_hv_pmos xm9.nsg13_hv_pmos xm10.nsg13_hv_pmos xm11.nsg13_hv_pmos xm12.nsg13_hv_pmos xm13.nsg13_hv_pmos xm14.nsg13_hv_pmos xm15.nsg13_hv_pmos xm16.nsg13_hv_pmos xm17.nsg13_hv_pmos xm18.nsg13_hv_pmos xm19.nsg13_hv_pmos xm5.nsg13_hv_nmos xm20.nsg13_hv_nmos xm21.nsg13_hv_nmos
   let power = power + onoise_n.xafe.xbias.{$device}^2
 end
-let cumulative = integ(power)
-let shares[17] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[17] = 100 * vecmax(integ(power)) / total
 
 * shaper input
 let power = onoise_n.xafe.xshaper.xmin.nsg13_hv_pmos^2
-let cumulative = integ(power)
-let shares[18] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[18] = 100 * vecmax(integ(power)) / total
 
 * rs and ri with their tap switches
 let power = 0 * frequency
@@ -196,16 +178,14 @@ while segment <= 14
   let power = power + onoise_n.xafe.xshaper.xri{$&segment}.nr1^2
   let segment = segment + 1
 end
-let cumulative = integ(power)
-let shares[19] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[19] = 100 * vecmax(integ(power)) / total
 
 * shaper bias, fold, follower and baseline
 let power = 0 * frequency
 foreach device xmn1.nsg13_hv_nmos xmn2.nsg13_hv_nmos xmn3.nsg13_hv_nmos xmp1.nsg13_hv_pmos xmp2.nsg13_hv_pmos xmsink.nsg13_hv_nmos xmcas.nsg13_hv_nmos xmload.nsg13_hv_pmos xmf.nsg13_hv_pmos xmfs.nsg13_hv_pmos
   let power = power + onoise_n.xafe.xshaper.{$device}^2
 end
-let cumulative = integ(power)
-let shares[20] = 100 * cumulative[length(cumulative) - 1] / total
+let shares[20] = 100 * vecmax(integ(power)) / total
 
 * a kit whose rppd makes no noise in .noise would leave every resistor share at zero
 if shares[19] <= 0
