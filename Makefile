@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := bias fbbias preamp pzc shaper
+SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
 .PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings clean
@@ -12,9 +12,9 @@ all: build
 # the leaf cells in one netlist for runs outside the sign-off tool, as it gives them
 build: build/netlist.spice
 
-build/netlist.spice: $(foreach cell,$(CELLS),cells/$(cell).spice)
+build/netlist.spice: $(SCHEMATICS)
 	mkdir -p build
-	for cell in $(CELLS); do echo ".include \"$(CURDIR)/cells/$$cell.spice\""; done > $@
+	for file in $(SCHEMATICS); do echo ".include \"$(CURDIR)/$$file\""; done > $@
 
 check: build signoff tests
 	@echo "pending rows:"

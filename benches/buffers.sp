@@ -24,8 +24,7 @@ vprobe_offset offset_fb offset_sense dc 0 ac {vp_offset}
 iprobe_offset 0 offset_sense dc 0 ac {ip_offset}
 
 * loads, wired as in the front end
-xpreamp vdd 0 ibias_pre in pre hg vwell vhold vgf pre preamp
-xpzc pre x vgp vwell 0 pzc
+xcore vdd 0 ibias_pre in pre pre x hg vwell vhold vgf vgp core
 xshaper vdd 0 ibias_sh x out peak1 peak0 sum sum shaper
 cdet in 0 20p
 ileak 0 in {leakage}
@@ -36,6 +35,8 @@ xcw3 vwell 0 cparasitic c=60f
 xcw7 vhold 0 cparasitic c=40f
 xcw4 vgf 0 cparasitic c=40f
 xcw5 vgp 0 cparasitic c=40f
+xcw8 in 0 cparasitic c=60f
+xcw9 x 0 cparasitic c=30f
 
 * digital inputs
 vhg hg_source 0 {gain*vdd}

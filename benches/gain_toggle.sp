@@ -1,5 +1,4 @@
 * false charge and settling of a gain change at idle
-.include ../cells/core.spice
 .include ../cells/afe.spice
 
 .param gain=1 toggle_time=1u

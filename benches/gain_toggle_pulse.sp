@@ -1,5 +1,4 @@
 * false charge of a gain change after a full-scale pulse
-.include ../cells/core.spice
 .include ../cells/afe.spice
 
 .param q=0 gain=1 toggle_time=100u

@@ -12,13 +12,12 @@ xbias vdd 0 ibias_pre ibias_fb ibias_sh bias
 xfbbias vdd 0 ibias_fb vwell vhold vgf vgp pzc3 pzc2 pzc1 pzc0
 + vwell hold_out hold_out vgf offset_sense offset_sense fbbias
 
-* charge amplifier, opened between the follower and the feedback network
-xpreamp vdd 0 ibias_pre in amp_out hg vwell vhold vgf pre preamp
+* charge amplifier and pole-zero cancellation, opened between the follower and the feedback network
+xcore vdd 0 ibias_pre in amp_out pre x hg vwell vhold vgf vgp core
 vprobe_pre pre amp_out dc 0 ac {vp_pre}
 iprobe_pre 0 amp_out dc 0 ac {ip_pre}
 
-* pole-zero cancellation and shaper, opened between the summing node and the input gate
-xpzc pre x vgp vwell 0 pzc
+* shaper, opened between the summing node and the input gate
 xshaper vdd 0 ibias_sh x out peak1 peak0 sum gate shaper
 vprobe_sh gate sum dc 0 ac {vp_sh}
 iprobe_sh 0 sum dc 0 ac {ip_sh}
@@ -30,6 +29,8 @@ iin 0 in dc 0 ac {i_in}
 xctest test in cap_cmim w=25.8u l=25.8u
 rtest test 0 50
 cout out 0 2p
+xcw8 in 0 cparasitic c=60f
+xcw9 x 0 cparasitic c=30f
 
 * digital inputs
 vhg hg_source 0 {gain*vdd}
@@ -88,8 +89,8 @@ foreach level 1 0
   alterparam i_in = 1
   reset
   ac dec 50 1meg 2g
-  let fold_turn = 180 / pi * (cph(v(xpreamp.xamp.fold) / v(in)) - cph(v(xpreamp.xamp.fold) / v(in))[0])
-  let follower_turn = 180 / pi * (cph(v(amp_out) / v(xpreamp.xamp.drive)) - cph(v(amp_out) / v(xpreamp.xamp.drive))[0])
+  let fold_turn = 180 / pi * (cph(v(xcore.xpreamp.xamp.fold) / v(in)) - cph(v(xcore.xpreamp.xamp.fold) / v(in))[0])
+  let follower_turn = 180 / pi * (cph(v(amp_out) / v(xcore.xpreamp.xamp.drive)) - cph(v(amp_out) / v(xcore.xpreamp.xamp.drive))[0])
   let hertz = real(frequency)
   let fold_pole = vecmin(hertz + 1e15 * (fold_turn gt -45))
   let follower_pole = vecmin(hertz + 1e15 * (follower_turn gt -45))

@@ -8,7 +8,7 @@ xfbbias vdd vss ibias_fb vwell vhold vgf vgp pzc_trim3 pzc_trim2 pzc_trim1 pzc_t
 + vwell hold_out hold_out vgf offset_sense offset_sense fbbias
 
 * signal chain
-xcore vdd vss ibias_pre in pre x high_gain vwell vhold vgf vgp core
+xcore vdd vss ibias_pre in pre pre x high_gain vwell vhold vgf vgp core
 xshaper vdd vss ibias_sh x out peak_trim1 peak_trim0 sum sum shaper
 
 * test charge
@@ -24,5 +24,8 @@ xcw7 vhold vss cparasitic c=40f
 xcw4 vgf vss cparasitic c=40f
 xcw5 vgp vss cparasitic c=40f
 xcw6 test vss cparasitic c=20f
+* in from the pin and the test capacitor, x from the core to the shaper
+xcw8 in vss cparasitic c=60f
+xcw9 x vss cparasitic c=30f
 
 .ends afe

@@ -1,7 +1,8 @@
 * preamp and pole-zero cancellation
-.subckt core vdd vss ibias in pre x high_gain vwell vhold vgf vgp
+* pre is the follower output and fb the feedback network, joined one level up so the loop bench can open the loop
+.subckt core vdd vss ibias in pre fb x high_gain vwell vhold vgf vgp
 
-xpreamp vdd vss ibias in pre high_gain vwell vhold vgf pre preamp
+xpreamp vdd vss ibias in pre high_gain vwell vhold vgf fb preamp
 xpzc pre x vgp vwell vss pzc
 
 .ends core

@@ -1,6 +1,5 @@
 * charge amplifier
 .include rf_unit.spice
-* pre (the follower output) and fb (the feedback network) are one net in the core, and the loop bench opens the loop between them
 .subckt preamp vdd vss ibias in pre high_gain vwell vhold vgf fb
 Xamp vdd vss ibias in pre comp_en_b preamp_amp
 Xfeedback vdd vss in fb high_gain vwell vhold vgf comp_en_b preamp_feedback
@@ -30,7 +29,7 @@ XMB3 vcp vbn vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd
 * load gate filter
 XR4 vbp_ref vbp_filter vss rppd w=0.5u l=960u b=0
 XR7 vbp_filter vbp vss rppd w=0.5u l=960u b=0
-XC2 vdd vbp cap_cmim w=60u l=60u
+XC2 vbp vdd cap_cmim w=60u l=60u
 * input drain 0.3 V below vdd
 XR5 vdd casc_ref vss rppd w=0.5u l=58u b=0
 * input cascode reference at its density
@@ -38,8 +37,8 @@ XMB4 vcp1 vcp1 casc_ref vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=4.8p ad=4.8p ps=20
 * copy of the sink reference, from its filtered gate
 XMB5 vcp1 vbn vss vss sg13_hv_nmos w=16u l=4u ng=2 as=7.68p ad=3.04p ps=33.92u pd=0.76u
 * cascode gate decoupling
-XC3 vdd vcp1 cap_cmim w=60u l=60u
-XC4 vdd vcp cap_cmim w=30u l=30u
+XC3 vcp1 vdd cap_cmim w=60u l=60u
+XC4 vcp vdd cap_cmim w=30u l=30u
 XC5 ibias vss cap_cmim w=30u l=30u
 * fold cascode gate filter
 * the generator's noise on ibias reached the fold node through the cascode gate, 15% of the
@@ -83,9 +82,6 @@ XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.
 XMH1 hold_bias vbn vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMH2 hold_bias hold_bias vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u
 XMH3 comp hold_bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-
-* wire load, estimated
-XCW1 out vss cparasitic c=30f
 
 .ends preamp_amp
 
@@ -150,15 +146,6 @@ XC3 vwell vdd cap_cmim w=63.5u l=63.5u
 XC4 vwell vdd cap_cmim w=63.5u l=63.5u
 XC5 vwell vdd cap_cmim w=63.5u l=63.5u
 XC6 vwell vdd cap_cmim w=63.5u l=63.5u
-
-* wire loads, estimated
-XCW1 in vss cparasitic c=60f
-XCW2 pre vss cparasitic c=40f
-XCW3 vgf vss cparasitic c=40f
-XCW4 slice_en vss cparasitic c=40f
-XCW5 slice_en_b vss cparasitic c=40f
-XCW6 hold_en vss cparasitic c=40f
-XCW7 hold_en_b vss cparasitic c=40f
 
 .ends preamp_feedback
 

@@ -32,7 +32,4 @@ XCP10 x pre cap_cmim w=11.5u l=11.5u
 * 1.70 pF with the rp channels, the rs strip and the wire make 2.0 pF at x, which halves its excursion
 XCX1 x vss cap_cmim w=33.6u l=33.6u
 
-* wire load, x runs from the core array to the shaper
-XCW1 x vss cparasitic c=30f
-
 .ends pzc

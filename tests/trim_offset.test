@@ -27,7 +27,7 @@ proc offset_netlist {name scale} {
         close $stream
     }
     set stream [open [file join $folder netlist.spice] w]
-    foreach cell {bias fbbias preamp shaper} {
+    foreach cell {bias fbbias core preamp shaper} {
         puts $stream ".include \"[file join $::root cells $cell.spice]\""
     }
     puts $stream ".include \"[file join $folder pzc.spice]\""
