@@ -4,11 +4,24 @@
 .param q=200f t0=0.3u period=10u count=1 cdet=30p gain=1 pzc_code=8 peak_code=1
 .param test_step=0 test_t0=1u test_hold=4u test_fall=6u test_period=14u test_count=1
 
+.param settle=5n
+
+* fold sink and cascode replicas
+* an extraction renumbers the core's devices, so vdss is read from copies of the same size whose
+* terminals follow the real ones through ideal sources, which load nothing. the copies start from
+* zero and follow within 0.1 us, because ngspice found no operating point with them following at once
+bsink_drain sink_drain 0 v=v(xafe.xcore.xpreamp.xamp.fold)*(1-exp(-time/settle))
+bsink_gate sink_gate 0 v=v(xafe.xcore.xpreamp.xamp.vbn)*(1-exp(-time/settle))
+xsink sink_drain sink_gate 0 0 sg13_hv_nmos w=876u l=4u ng=88 as=172.2p ad=166.4p ps=74.6u pd=33.44u
+bcascode_drain cascode_drain 0 v=v(xafe.xcore.xpreamp.xamp.drive)*(1-exp(-time/settle))
+bcascode_gate cascode_gate 0 v=v(xafe.xcore.xpreamp.xamp.vbc)*(1-exp(-time/settle))
+bcascode_source cascode_source 0 v=v(xafe.xcore.xpreamp.xamp.fold)*(1-exp(-time/settle))
+xcascode cascode_drain cascode_gate cascode_source 0 sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
+
 .control
 * vdss is the saturation voltage that the psp model computes at each time point
 save v(xafe.xcore.xpreamp.xamp.fold) v(xafe.xcore.xpreamp.xamp.drive) v(xafe.pre)
-save @n.xafe.xcore.xpreamp.xamp.xm3.nsg13_hv_nmos[vdss]
-save @n.xafe.xcore.xpreamp.xamp.xm4.nsg13_hv_nmos[vdss]
+save @n.xsink.nsg13_hv_nmos[vdss] @n.xcascode.nsg13_hv_nmos[vdss]
 
 * full scale in each gain, high gain on the largest detector
 compose charges values 200f 4p
@@ -29,11 +42,17 @@ while index < 2
   reset
   tran 1n 1.5u
 
-  * least margin over the whole run, rest included
+  * least margin over the run once the replicas follow, rest included
   let fold = v(xafe.xcore.xpreamp.xamp.fold)
   let drive = v(xafe.xcore.xpreamp.xamp.drive)
-  let sink_margin[index] = vecmin(fold - @n.xafe.xcore.xpreamp.xamp.xm3.nsg13_hv_nmos[vdss])
-  let cascode_margin[index] = vecmin(drive - fold - @n.xafe.xcore.xpreamp.xamp.xm4.nsg13_hv_nmos[vdss])
+  let sink_gap = fold - @n.xsink.nsg13_hv_nmos[vdss]
+  let cascode_gap = drive - fold - @n.xcascode.nsg13_hv_nmos[vdss]
+  let sink_least = 0
+  let cascode_least = 0
+  meas tran sink_least min sink_gap from=0.1u to=1.5u
+  meas tran cascode_least min cascode_gap from=0.1u to=1.5u
+  let sink_margin[index] = sink_least
+  let cascode_margin[index] = cascode_least
   let drive_lowest[index] = vecmin(drive)
 
   * 10 to 90% fall of pre
