@@ -1,0 +1,96 @@
+* charge gain and decay at pre
+.include ../cells/bias.spice
+.include ../cells/fbbias.spice
+
+.param q=20f t0=0.3u gain=1 cdet=1p pzc_code=8 peak_code=1
+
+vdd vdd 0 {vdd}
+
+* references
+xbias vdd 0 ibias_pre ibias_fb ibias_sh bias
+xfbbias vdd 0 ibias_fb vwell vhold vgf vgp pzc3 pzc2 pzc1 pzc0
++ vwell hold_out hold_out vgf offset_sense offset_sense fbbias
+* stand-in for the shaper's reference diode
+xshaper_reference ibias_sh ibias_sh 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+
+* core, pre and fb joined as in the front end
+* x carries only its wire, because the shaper's input current comes from the follower and not from in
+xcore vdd 0 ibias_pre in pre pre x hg vwell vhold vgf vgp core
+
+* wire loads of the front end
+xcw1 ibias_pre 0 cparasitic c=30f
+xcw3 vwell 0 cparasitic c=60f
+xcw7 vhold 0 cparasitic c=40f
+xcw4 vgf 0 cparasitic c=40f
+xcw5 vgp 0 cparasitic c=40f
+xcw8 in 0 cparasitic c=60f
+xcw9 x 0 cparasitic c=30f
+
+* detector
+* charge q in a 10 ns pulse with 2 ns edges, centred 6 ns after t0
+idet 0 in pulse(0 {q/10n} {t0} 2n 2n 8n 10u 1)
+ileak 0 in {leakage}
+cdet in 0 {cdet}
+
+* digital inputs
+vhg hg_source 0 {gain*vdd}
+rhg hg_source hg 1k
+.include trim_codes.spice
+
+* high-gain cf unit, measured on its own with both plates at 0 V
+vunit unit_top 0 dc 0 ac 1
+xunit unit_top unit_bottom cap_cmim w=11.5u l=11.28u
+vunit_bottom unit_bottom 0 dc 0
+
+.control
+* results, made before the first analysis so that they outlive it
+compose charges values 20f 400f
+compose gains values 1 0
+let step = vector(2)
+let decay = vector(2)
+let unit_ff = 0
+let index = 0
+
+* cf unit from its current at 1 MHz
+ac lin 1 1meg 1meg
+let unit_ff = 1e15 * abs(imag(i(vunit_bottom))) / (2 * pi * 1e6)
+
+* step taken back to the charge's centre from two points 50 ns apart, once the loop has settled,
+* so the decay during the rise costs no amplitude. the decay is the time to 1/e of that step
+while index < 2
+  let charge = charges[index]
+  let level = gains[index]
+  alterparam q = $&charge
+  alterparam gain = $&level
+  reset
+  tran 2n 1.5u
+  let rest = 0
+  let first = 0
+  let second = 0
+  meas tran rest avg v(pre) from=0.1u to=0.29u
+  meas tran first find v(pre) at=0.356u
+  meas tran second find v(pre) at=0.406u
+  let first_step = rest - first
+  let second_step = rest - second
+  let step[index] = first_step^2 / second_step
+  let tail_level = rest - step[index] / exp(1)
+  let crossing = 0
+  meas tran crossing when v(pre)=$&tail_level rise=1
+  let decay[index] = crossing - 0.306e-6
+  let index = index + 1
+end
+
+let step_high_mv_fc = 1e3 * step[0] / (1e15 * charges[0])
+let step_low_mv_fc = 1e3 * step[1] / (1e15 * charges[1])
+let decay_high_us = 1e6 * decay[0]
+let decay_low_us = 1e6 * decay[1]
+let cf_high_ff = 1e15 * charges[0] / step[0]
+let extra_cf_high_ff = cf_high_ff - unit_ff
+echo "step_high_mv_fc = $&step_high_mv_fc"
+echo "step_low_mv_fc = $&step_low_mv_fc"
+echo "decay_high_us = $&decay_high_us"
+echo "decay_low_us = $&decay_low_us"
+echo "cf_unit_ff = $&unit_ff"
+echo "cf_high_ff = $&cf_high_ff"
+echo "extra_cf_high_ff = $&extra_cf_high_ff"
+.endc
