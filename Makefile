@@ -1,11 +1,13 @@
 # front end: sign-off, characterisation and production trim
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout layout-png clean
 
 all: build
 
@@ -68,6 +70,19 @@ trim-resolution: build
 oppoint: build
 	tclsh scripts/oppoint.tcl -netlist build/netlist.spice -dir build/oppoint > build/oppoint.rst
 	mv build/oppoint.rst doc/oppoint.rst
+
+# drawn core, outside CI for now
+# magic runs in a fresh folder, because load reads a stale .mag from disk. its input is /dev/null so
+# that it exits even when the script leaves it waiting for commands
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/layout/core.tcl < /dev/null
+	$(PYTHON_EXE) layout/resistor_marks.py build/layout/core.gds
+
+layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
