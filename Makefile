@@ -22,7 +22,8 @@ check: build signoff tests
 	@echo "pending rows:"
 	@cat signoff/pending
 
-signoff:
+# the core is drawn first, because its configuration and the front end judge its layout
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -454,10 +454,15 @@ proc draw_switches {} {
     set logic_pitch 5.0
     set right [expr {$logic_x + 10 * $logic_pitch + 1}]
     set p_y 23.5
-    set top 30.0
+    set top 31.5
+    # fb below the nmos row and above the pmos row, so its drops run away from
+    # the drops of cf_end and rf_end instead of beside them
+    set fb_low -2.6
+    set fb_high 30.3
 
-    # channel rows, n gates below the p gates
-    set rows {slice_en hold_en vss fb vhold local_a local_b vdd slice_en_b hold_en_b
+    # channel rows, n gates below the p gates. vss runs between fb and vhold,
+    # whose movement the nineteen held plates would carry into in
+    set rows {slice_en hold_en fb vss vhold local_a local_b vdd slice_en_b hold_en_b
         low_gain nor1 comp_en_b comp_en nand1 nor2 high_gain}
     set row_y [dict create]
     set y 4.5
@@ -465,9 +470,11 @@ proc draw_switches {} {
         dict set row_y $row $y
         set y [expr {$y + 0.9}]
     }
-    foreach net {slice_en hold_en vss fb vhold vdd slice_en_b hold_en_b} {
+    foreach net {slice_en hold_en vss vhold vdd slice_en_b hold_en_b} {
         track $net [dict get $row_y $net] -4 [expr {$right + 3}]
     }
+    track fb_low $fb_low -4 [expr {$right + 1.5}]
+    track fb_high $fb_high -1 [expr {$right + 1.5}]
     foreach net {low_gain nor1 comp_en_b comp_en nand1 nor2 high_gain} {
         track $net [dict get $row_y $net] [expr {$logic_x - 0.5}] [expr {$right + 3}]
     }
@@ -507,6 +514,7 @@ proc draw_switches {} {
                 lassign [dict get $m $term] tx - ty
                 # source and drain drops of a pair on one x; the pmos pads are wide enough
                 if {$term ne "G"} { set tx [lindex [dict get $below $term] 0] }
+                if {$net eq "fb"} { set net [expr {[string match *pmos $type] ? "fb_high" : "fb_low"}] }
                 if {$k == 1 && $term eq "G" && [string match *nmos $type]} {
                     # the held slice's n gates go to the side, clear of the p gates' drops
                     wire metal3 $tx $ty [expr {$slot + 2.08}] $ty
@@ -553,8 +561,11 @@ proc draw_switches {} {
     }
     tie_drops [expr {$right - 0.3}] $p_y
 
+    riser fb [expr {$right + 1.5}] $fb_low $fb_high
+
     # ports, on the channel's left end
-    foreach net {vdd vss fb vhold} {
+    pin fb metal3 -4 $fb_low
+    foreach net {vdd vss vhold} {
         pin $net metal3 -4 [lindex [dict get $tracks $net] 0]
     }
     foreach net {vdd vss high_gain comp_en_b} {
@@ -617,7 +628,8 @@ proc fb_row_order {} {
 
 # metal4 from a point straight down to the bottom edge, with its pin there
 proc lead {net x y {label 1}} {
-    global drops edge
+    global drops edge unit_pins
+    if {$label} { dict set unit_pins $net $x }
     lappend drops [list $net $x [expr {$edge - 0.2}] [expr {$y + 0.2}]]
     via via3 $x $y
     rect metal4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$y + 0.2}]
@@ -727,7 +739,9 @@ proc fb_mim {name cx cy length top bottom} {
     set ty [expr {$cy + 3.5}]
     set by [expr {$cy - 3.5}]
 
-    set bx [slot_of $right $bottom {pre 5 vss 6}]
+    # the high-gain plate's line runs beside pre, with a free slot on its other side
+    if {$bottom eq "cf_end1"} { dict set ::used "$right 3" 1 }
+    set bx [slot_of $right $bottom {pre 5 vss 6 cf_end1 4}]
     rect metal5 [expr {$right - 0.5}] [expr {$by - 0.5}] [expr {$bx + 0.4}] [expr {$by + 0.5}]
     stack $bx $by 4 5
     if {[string match cf_end* $bottom]} {
@@ -777,9 +791,12 @@ proc draw_fb_units {} {
 
     # unit rows: lines left and right of the rows
     set row_x 21.5
+    # the high-gain unit's end joins pre through its closed switch, so its line
+    # keeps vwell and x beside it and a vss line between it and the open ends of
+    # the other units, which reach in through their own units
     set lines [dict create in 19.5 vss_left 18.5 pre 17.5 vgf 16.5 vgp 15.5 \
-        vss_right 96.5 vwell 97.8 x 99.1]
-    for {set k 1} {$k <= 20} {incr k} { dict set lines rf_end$k [expr {100.5 + 1.3 * ($k - 1)}] }
+        vss_right 96.5 vwell 97.8 rf_end1 99.1 x 100.5 vss_shield 101.8]
+    for {set k 2} {$k <= 20} {incr k} { dict set lines rf_end$k [expr {103.1 + 1.3 * ($k - 2)}] }
     fb_row dummy_bottom 16.0 dummy {} {} {}
     set order [fb_row_order]
     for {set p 1} {$p <= 30} {incr p} {
@@ -792,6 +809,7 @@ proc draw_fb_units {} {
         }
     }
     fb_row dummy_top [expr {22.5 + 20.0 * 30}] dummy {} {} {}
+    drop vss [dict get $lines vss_shield] [expr {22.5 + 20.0 * 30 + 4.0}]
 
     # mim array: six by five units in a ring of dummies, cp point-symmetric
     set pattern {
@@ -909,6 +927,7 @@ proc port_pin {net layer x y} {
 
 set amp_box [block preamp_amp draw_amp]
 set switch_box [block fb_switches draw_switches]
+set unit_pins [dict create]
 set units_box [block fb_units draw_fb_units]
 
 load core -silent
@@ -921,7 +940,7 @@ set amp_x 2.5
 set switch_x 30.0
 set switch_y 199.5
 set amp_top 192.0
-set switch_top [expr {$switch_y + 30.0}]
+set switch_top [expr {$switch_y + 31.5}]
 place preamp_amp $amp_box $amp_x 0
 
 # channel a: amplifier to switches
@@ -934,12 +953,8 @@ place fb_switches $switch_box $switch_x $switch_y
 set nets {}
 for {set k 1} {$k <= 20} {incr k} {
     set column [expr {$switch_x + ($k - 1) * 11.0}]
-    lappend nets [list rf_end$k [expr {$column + 8.7}] [expr {100.5 + 1.3 * ($k - 1)}]]
-}
-set cf_pins {14 183.5 16 184.8 20 186.1 13 210.5 4 211.8 10 213.1 7 237.5 3 238.8 1 240.1
-    11 241.4 8 264.5 2 265.8 6 267.1 12 268.4 9 291.5 5 292.8 18 294.1 19 318.5 15 319.8 17 321.1}
-foreach {k x} $cf_pins {
-    lappend nets [list cf_end$k [expr {$switch_x + ($k - 1) * 11.0 + 9.5}] $x]
+    lappend nets [list rf_end$k [expr {$column + 8.7}] [dict get $unit_pins rf_end$k]]
+    lappend nets [list cf_end$k [expr {$column + 9.5}] [dict get $unit_pins cf_end$k]]
 }
 # one row a net, ordered so that a net whose switch pin lies under another
 # net's unit pin runs below it, so their metal4 never overlaps
@@ -965,8 +980,11 @@ set routes [dict create]
 set i 1
 foreach net $rows {
     lassign $net name below above
+    # the high-gain slice's ends run with a free row each side
+    set wide [expr {$name in {rf_end1 cf_end1}}]
+    incr i $wide
     dict set routes $name [list [expr {$row_y + 0.9 * $i}] $below $above]
-    incr i
+    incr i [expr {1 + $wide}]
 }
 set units_y [expr {$row_y + 0.9 * ([llength $rows] + 1) + 2.0}]
 track vwell $vwell_y 4.5 [expr {$cap_x + 33}]
@@ -988,7 +1006,7 @@ riser pre [expr {$amp_x + 260}] $amp_top 193.0 0
 riser pre 10.5 193.0 $units_y
 riser comp_en_b [expr {$amp_x + 20}] $amp_top 193.9 0
 riser comp_en_b [expr {$switch_x + 274.8}] [expr {$switch_y + 15.3}] 193.9
-riser vss [expr {$switch_x - 3.8}] [expr {$switch_y + 6.3}] 195.7
+riser vss [expr {$switch_x - 3.8}] [expr {$switch_y + 7.2}] 195.7
 riser vwell 4.5 $units_y $vwell_y
 
 # well decoupling beside the units, on vwell and vdd
@@ -1005,7 +1023,7 @@ port_pin vss metal3 [expr {$amp_x + 15}] 195.7
 port_pin ibias metal4 [expr {$amp_x + 16}] 191.8
 port_pin in metal4 7.5 [expr {$amp_top + 4}]
 port_pin pre metal3 [expr {$amp_x + 100}] 193.0
-port_pin fb metal3 [expr {$switch_x - 3.8}] [expr {$switch_y + 7.2}]
+port_pin fb metal3 [expr {$switch_x - 3.8}] [expr {$switch_y - 2.6}]
 port_pin vhold metal3 [expr {$switch_x - 3.8}] [expr {$switch_y + 8.1}]
 port_pin high_gain metal3 [expr {$switch_x + 274.8}] [expr {$switch_y + 18.9}]
 port_pin x metal4 12.0 [expr {$units_y + 1}]
