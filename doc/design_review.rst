@@ -96,7 +96,7 @@ The plan of the front end was reviewed against the specification before any circ
      - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
      - high
      - 36 pF on vwell removes the coupling from pre into in through the well buffer. The high-gain slice's Cf is drawn 1.9% short for the high-gain loop's loss of charge gain.
-     - Row gain_ratio_centre: 19.88 to 20.00 at the three corners and 19.88 to 20.00 at the crossings (bench runs and ``make crossings``).
+     - Row gain_ratio_centre: 19.88 to 20.00 at the three corners and 19.88 to 20.00 at the crossings (bench runs and ``make crossings``). On the drawn core the high-gain feedback capacitance is 17 to 18.5 fF above the schematic's, open (rows extra_feedback_capacitance_* of ``signoff/core.toml``, see P1).
    * - C4
      - The low-gain compensation plate floated in high gain, so a change to low gain at idle gave 400 to 830 fC.
      - medium
@@ -136,7 +136,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The coupling budget left out fb and the active slice's switch nodes.
      - medium
      - Every net joined to pre counts, judged from the extracted charge gain.
-     - Comes with the drawn core (core_layout).
+     - Rows extra_feedback_capacitance_typical, _slow and _fast in ``signoff/core.toml``, on the extracted core, each bounded at the schematic's figure plus 4 fF: 17.1, 18.1 and 18.5 fF above it (``signoff run signoff/core.toml`` on a clean clone of 178421b), open. The cause found so far and the four changes that took it from 42 fF are in ``doc/failures.rst``.
    * - P2
      - vhold mismatch and leakage give gain-change charge beyond the row.
      - high

@@ -106,3 +106,25 @@ Gain change after a pulse that never ran
 ----------------------------------------
 
 Every case of the gain change after a full-scale pulse failed with an unknown vector, because the case lists were made after the first analysis, which dropped them from the plot. They are now made before it.
+
+Operating point of the extracted core
+-------------------------------------
+
+With the KLU solver every gmin and source stepping schedule failed on the extracted core, and the transient operating point that followed settled with in near 0.8 V and pre at 3.2 V, so the first pulse run on the extraction read a high-gain charge gain 25% low. The same netlist converged at once with the core's MIM devices taken out, and with every device in place under the default Sparse solver, where it reached the schematic's levels within 1 mV (core alone with its references held by sources, typical). The core's own bench now selects Sparse. The front end's benches still run the schematic core, and each will need the same choice before the layout key is set.
+
+Feedback capacitance of the drawn core
+--------------------------------------
+
+The first cut of the drawn core (commit fd264f2) gave an effective high-gain feedback capacitance of 229.6 fF from the charge step at pre, 33.2 fF over the Cf unit against -8.8 fF on the schematic (``signoff sim signoff/core.toml core_charge``, typical, extracted). The wiring from in to pre, fb and the high-gain slice's switch nodes was only about 4 fF. An AC run at 2 MHz with a current into in showed the cause: vhold moved by 0.69% of pre, against 0.019% on the schematic, and the 19 held Cf plates (3.8 pF) carry that movement into in. The plates' nodes and vhold were coupled to fb and to the high-gain slice's plate node in the switch strip and the MIM array. Four changes were made, each checked by the same run at typical:
+
+* the high-gain unit's end line was moved beside vwell and x with a vss line between it and the other units' open ends, whose own units reach in: 31.0 fF (its coupling to the next unit's end fell from 21.4 to 2.2 fF);
+* a vss track was put between fb and vhold in the switch strip: 25.0 fF;
+* fb was taken to tracks below the nmos row and above the pmos row of the switch strip, so its drops run away from the drops of the plate nodes instead of beside them: 11.7 fF (fb to the held plates' nodes from 63 to 14 fF);
+* the high-gain plate's line in the MIM array was put beside pre with a free slot on its other side: 8.3 fF.
+
+The run of ``signoff/core.toml`` on a clean clone of 178421b gives 8.3, 7.8 and 10.0 fF over the unit at typical, slow and fast, 17 to 18.5 fF above the schematic against the 4 fF budget. The rows stay open, and the rest is not traced yet.
+
+Guard-ring tap that joined the gate
+-----------------------------------
+
+A via stack on the middle of the bottom side of a generated MOS guard ring shorted the ring to the gate in the sign-off's extraction, which reads a flattened GDS, while Magic's hierarchical extraction of the same layout was correct. The layout script now taps each ring on its left side, level with the channel.

@@ -81,10 +81,25 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 | preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately (the high-gain slice's Cf 1.9% short), the fold cascode gate and the reference copies filtered, compensation switched make-before-break with its open plate held at vdd by a nA mirror, 36 pF from vwell to vdd |
 | pzc | ten units as Rp, ten 200 fF MIM units as Cp, Cx at x |
 | shaper | reference filter on the fold sink, tapped Rs and Ri with the peaking-time switches on the summing-node side, PMOS-input folded cascode and follower, Ri in parallel with Ci, baseline current from an rppd resistor |
-| core | preamp and pzc, the cell that will be drawn |
+| core | preamp and pzc, the drawn cell, with fb (the feedback network) as its own port beside pre |
 | afe | every block and the 1 pF test capacitor |
 
 The preamp and the shaper bring out both sides of their loop (pre and fb, sum and gate), which the core and the front end tie together, so that the loop bench can open each loop without changing the cell. The reasons for the device sizes stand beside the devices. The operating point of every transistor is in `doc/oppoint.rst`, the findings of the review of the plan in `doc/design_review.rst` and the design failures met so far in `doc/failures.rst`.
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/core.gds`. Magic leaves EXTBlock (and rhigh's nSD) out of its GDS, so `layout/resistor_marks.py` adds them to each resistor cell. `make layout-png` renders the picture above with KLayout (`scripts/layout_png.py`). The script draws four blocks, each its own cell on a bus of metal3 tracks with metal4 drops, and joins them by tracks and risers. It stops with an error when two nets' tracks or drops come within spacing.
+
+| block | arrangement |
+|---|---|
+| amplifier (bottom) | input device in four rows of 60 fingers, each in an n-well ring on vdd, inside a p+ ring on vss, its cascode beside it; bias resistors as straight rppd and rhigh strips joined in metal, with the MIMs over them |
+| switch strip | the 20 slices' rf, cf and hold switches in an nmos and a pmos row, the gain logic at the end, fb on tracks outside the two rows |
+| feedback units (top) | the 30 Rf and Rp units as rows, the high-gain unit next to the centre and Rp every third row, symmetric, with a dummy row at each end, each unit's rhigh gate feed and 400 fF decoupling beside it; the 20 Cf and 10 Cp MIMs in common centroid inside a ring of dummies on vss with a vss grid on TopMetal1 between them, and Cx |
+| well decoupling (right) | six 63.5 um MIMs from vwell to vdd |
+
+The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, and the high-gain feedback capacitance over the Cf unit. The decay rows are met at every corner. The feedback capacitance is 17 to 18.5 fF above the schematic's figure against a budget of 4 fF, and stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
 ## Use
 
@@ -94,7 +109,7 @@ Two commands do all of the set-up and the work. `make characterise` runs every b
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configuration is `signoff/afe.toml`, which includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configurations are `signoff/afe.toml`, for the front end, and `signoff/core.toml`, for the drawn core. The first includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
 
 The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`. Every bench runs the schematic of every block as transistors, with junction areas on every device and marked wire loads on the long nets.
 
