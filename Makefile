@@ -79,7 +79,7 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(CURDIR)/layout/core.tcl < /dev/null
+		$(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_marks.py build/layout/core.gds
 
 layout-png:

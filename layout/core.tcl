@@ -949,7 +949,7 @@ track comp_en_b 193.9 [expr {$amp_x + 20}] [expr {$switch_x + 275}]
 track vss 195.7 [expr {$amp_x + 3}] [expr {$switch_x - 3.8}]
 place fb_switches $switch_box $switch_x $switch_y
 
-# channel b: switches to feedback units, rows by the left-edge rule
+# channel b: switches to feedback units
 set nets {}
 for {set k 1} {$k <= 20} {incr k} {
     set column [expr {$switch_x + ($k - 1) * 11.0}]

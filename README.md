@@ -17,22 +17,22 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 6bd6585 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The extracted core is not drawn yet, so no figure comes from a layout or from the model.
+Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 3cd9126 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The core is drawn, but the front end's rows are still judged on its schematic, so no figure in this table comes from a layout or from the model. The drawn core's own rows, on its extraction, are under Layout.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
 | peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 213.9 ns | fast | 195.6 to 213.9 | met on the schematic |
 | ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.196 fC | typical | | met |
 | ENC stretch goal | at most 0.2 fC | 0.196 fC | typical | | met |
-| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.045% | fast | 0 to 0.045 | met |
-| undershoot before trim (code 8), same conditions | at most 1% | 0.074% | fast | 0 to 0.074 | met (reported) |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.049% | fast | 0 to 0.049 | met |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.075% | fast | 0 to 0.075 | met (reported) |
 | amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.17% | fast | 0.082 to 0.17 | met |
-| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.18% | slow | | met |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.19% | slow | | met |
 | idle power | at most 4 mW | 3.28 mW | typical | | met |
 | model against transistors, peak amplitude | at most 3% | | | | not measured, open |
 | charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.902 mV/fC | typical | | met |
 | ratio of high-gain to low-gain charge gain | 19 to 21 | 19.88 | fast | 19.88 to 19.99 | met |
-| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 55.6 deg | slow, 10 pF | 55.6 to 80.4 | met |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 56.2 deg | slow, 10 pF | 56.2 to 80.6 | met |
 | phase margin of the shaper, every peak code | at least 45 deg | 59.8 deg | fast, 30 pF | 59.8 to 65.6 | met |
 | start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
 | undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.051% | typical, sample 2 | 0.022 to 0.051 | met |
@@ -42,14 +42,14 @@ The project's own rows, the budgets of the design, are judged in the same run:
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
 | rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.79% | fast | 0.37 to 0.79 | met |
-| preamp phase margin on the schematic | at least 55 deg | 55.6 deg | slow, 10 pF | 55.6 to 80.4 | met |
+| preamp phase margin on the schematic | at least 55 deg | 56.2 deg | slow, 10 pF | 56.2 to 80.6 | met |
 | fold pole over crossover | at least 3 | 4.7 | slow, 10 pF | 4.7 to 10.9 | met |
 | open-loop gain | at least 90 dB | 91.4 dB | fast | 91.4 to 96.9 | met |
-| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 96.7 | met |
+| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 96.5 | met |
 | gain ratio on the schematic | 19.8 to 20.2 | 19.88 | fast | 19.88 to 19.99 | met |
 | fold sink and cascode margin at full scale | at least 50 mV | 82 mV | slow | 82 to 133 | met |
-| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.3 ns | slow | 18.1 to 18.3 | met |
-| false charge of a change to high gain at idle | at most 2 fC | 1.00 fC | typical | | met |
+| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.4 ns | slow | 18.1 to 18.4 | met |
+| false charge of a change to high gain at idle | at most 2 fC | 1.75 fC | typical | | met |
 | false charge of a change to low gain at idle | at most 40 fC | 7.1 fC | typical | | met |
 | input capacitance besides Cdet | at most 8 pF | 10.2 pF | typical | | missed, open |
 
@@ -119,4 +119,4 @@ Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshun
 
 ## Run times
 
-The CI run of 2026-12-23 on a clean clone of commit 6bd6585 took 11.0 minutes (657 s) on 8 cores. The spec group of `signoff run` took 527 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded in this run. Outside CI, `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s.
+The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs), against well under a minute on the schematic; the front end's benches have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
