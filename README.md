@@ -115,8 +115,8 @@ The benches are plain ngspice decks in `benches/`, except the trim and its misma
 
 ## Simulation
 
-Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise bench returns to the default solver, because KLU breaks the noise analysis.
+Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise bench returns to the default solver, because KLU breaks the noise analysis. The core's bench returns to it too, because with KLU the operating point of the extracted core fails (`doc/failures.rst`).
 
 ## Run times
 
-The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs), against well under a minute on the schematic; the front end's benches have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
+The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs); the front end's benches have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
