@@ -122,7 +122,7 @@ The first cut of the drawn core (commit fd264f2) gave an effective high-gain fee
 * fb was taken to tracks below the nmos row and above the pmos row of the switch strip, so its drops run away from the drops of the plate nodes instead of beside them: 11.7 fF (fb to the held plates' nodes from 63 to 14 fF);
 * the high-gain plate's line in the MIM array was put beside pre with a free slot on its other side: 8.3 fF.
 
-The run of ``signoff/core.toml`` on a clean clone of 178421b gives 8.3, 7.8 and 10.0 fF over the unit at typical, slow and fast, 17 to 18.5 fF above the schematic against the 4 fF budget. The rows stay open, and the rest is not traced yet.
+The run of ``signoff/core.toml`` on a clean clone of 178421b gives 8.3, 7.8 and 10.0 fF over the unit at typical, slow and fast, 17 to 18.5 fF above the schematic against the 4 fF budget. The rows stay open. The same AC run on this layout shows vhold still moving 0.25% of pre. The extracted wiring from the high-gain slice's nodes, pre and x into vhold and the held plates' nodes, weighted by how far each moves, accounts for about a third of that, and the rest is not traced yet.
 
 Guard-ring tap that joined the gate
 -----------------------------------
