@@ -136,8 +136,6 @@ proc mos {inst type x y w l nf args} {
 
 # bus: one metal3 track a net, metal4 drops from terminals. a track that comes
 # within spacing of another net's stops the script
-set tracks [dict create]
-set segments {}
 
 proc track {net y x1 x2 {width 0.4}} {
     global tracks segments
@@ -154,7 +152,15 @@ proc track {net y x1 x2 {width 0.4}} {
 
 # every metal4 drop is kept, and one that comes within spacing of another
 # net's drop stops the script
-set drops {}
+
+# a cell's bus starts empty
+proc new_bus {} {
+    global tracks segments drops
+    set tracks [dict create]
+    set segments {}
+    set drops {}
+}
+new_bus
 
 proc clash {net x y1 y2} {
     global drops
@@ -342,9 +348,6 @@ proc amp_tap {net x y reach} {
 }
 
 proc draw_amp {} {
-    # the bus and its drops are this cell's own
-    set ::tracks [dict create]
-    set ::drops {}
     set width 266
     set top 192
 
@@ -444,10 +447,7 @@ proc draw_amp {} {
 }
 # slice switches and gain logic: nmos row, channel, pmos row
 proc draw_switches {} {
-    global tracks segments drops
-    set tracks [dict create]
-    set segments {}
-    set drops {}
+    global tracks
 
     set pitch 11.0
     set logic_x [expr {20 * $pitch + 1}]
@@ -890,10 +890,7 @@ proc draw_fb_units {} {
 }
 # each block is its own cell with its own bus
 proc block {cell script} {
-    global tracks segments drops
-    set tracks [dict create]
-    set segments {}
-    set drops {}
+    new_bus
     load $cell -silent
     uplevel #0 $script
     select top cell
@@ -931,9 +928,7 @@ set unit_pins [dict create]
 set units_box [block fb_units draw_fb_units]
 
 load core -silent
-set tracks [dict create]
-set segments {}
-set drops {}
+new_bus
 
 # floorplan: amplifier, channel a, switches, channel b, feedback units
 set amp_x 2.5
