@@ -99,7 +99,7 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's dev
 | feedback units (top) | the 30 Rf and Rp units as rows, the high-gain unit next to the centre and Rp every third row, symmetric, with a dummy row at each end, each unit's rhigh gate feed and 400 fF decoupling beside it; the 20 Cf and 10 Cp MIMs in common centroid inside a ring of dummies on vss with a vss grid on TopMetal1 between them, and Cx |
 | well decoupling (right) | six 63.5 um MIMs from vwell to vdd |
 
-The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, and the high-gain feedback capacitance over the Cf unit. The decay rows are met at every corner. The feedback capacitance is 17 to 18.5 fF above the schematic's figure against a budget of 4 fF, and stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
+The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, and the high-gain feedback capacitance over the Cf unit. In the CI run of 3cd9126, on the extracted core, the decay rows are met at every corner, and the feedback capacitance is 17 to 18.5 fF above the schematic's figure against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
 ## Use
 
