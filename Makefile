@@ -72,7 +72,7 @@ oppoint: build
 	tclsh scripts/oppoint.tcl -netlist build/netlist.spice -dir build/oppoint > build/oppoint.rst
 	mv build/oppoint.rst doc/oppoint.rst
 
-# drawn core, outside CI for now
+# drawn core, built before every sign-off run
 # magic runs in a fresh folder, because load reads a stale .mag from disk. its input is /dev/null so
 # that it exits even when the script leaves it waiting for commands
 layout:
