@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout layout-png clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
 
 all: build
 
@@ -22,8 +22,8 @@ check: build signoff tests
 	@echo "pending rows:"
 	@cat signoff/pending
 
-# the core is drawn first, because its configuration and the front end judge its layout
-signoff: layout
+# the core is drawn and extracted first, because its configuration and the front end judge its layout
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -81,6 +81,14 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		$(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_marks.py build/layout/core.gds
+
+# the sign-off tool's extraction, read from a copy of the core's configuration without its extracted
+# key, and the merged netlist that both configurations simulate
+extract: layout
+	sed '/^extracted = /d' signoff/core.toml > build/layout/extract.toml
+	$(SIGNOFF) extract build/layout/extract.toml core
+	mv build/extracted/core.spice build/layout/core.magic.spice
+	tclsh scripts/merge_extraction.tcl build/layout/core.magic.spice build/layout/core.spice
 
 layout-png:
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png

@@ -2,10 +2,6 @@
 .include ../cells/bias.spice
 .include ../cells/fbbias.spice
 
-* KLU loses the extracted core's operating point (gmin and source stepping fail and the
-* transient one settles with in near 0.8 V); Sparse finds the same point as the schematic
-.option sparse
-
 .param q=20f t0=0.3u gain=1 cdet=1p pzc_code=8 peak_code=1
 
 vdd vdd 0 {vdd}

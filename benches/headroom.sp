@@ -10,17 +10,17 @@
 * an extraction renumbers the core's devices, so vdss is read from copies of the same size whose
 * terminals follow the real ones through ideal sources, which load nothing. the copies start from
 * zero and follow within 0.1 us, because ngspice found no operating point with them following at once
-bsink_drain sink_drain 0 v=v(xafe.xcore.xpreamp.xamp.fold)*(1-exp(-time/settle))
-bsink_gate sink_gate 0 v=v(xafe.xcore.xpreamp.xamp.vbn)*(1-exp(-time/settle))
+bsink_drain sink_drain 0 v=v(xafe.xcore.xpreamp_xamp_fold)*(1-exp(-time/settle))
+bsink_gate sink_gate 0 v=v(xafe.xcore.xpreamp_xamp_vbn)*(1-exp(-time/settle))
 xsink sink_drain sink_gate 0 0 sg13_hv_nmos w=876u l=4u ng=88 as=172.2p ad=166.4p ps=74.6u pd=33.44u
-bcascode_drain cascode_drain 0 v=v(xafe.xcore.xpreamp.xamp.drive)*(1-exp(-time/settle))
-bcascode_gate cascode_gate 0 v=v(xafe.xcore.xpreamp.xamp.vbc)*(1-exp(-time/settle))
-bcascode_source cascode_source 0 v=v(xafe.xcore.xpreamp.xamp.fold)*(1-exp(-time/settle))
+bcascode_drain cascode_drain 0 v=v(xafe.xcore.xpreamp_xamp_drive)*(1-exp(-time/settle))
+bcascode_gate cascode_gate 0 v=v(xafe.xcore.xpreamp_xamp_vbc)*(1-exp(-time/settle))
+bcascode_source cascode_source 0 v=v(xafe.xcore.xpreamp_xamp_fold)*(1-exp(-time/settle))
 xcascode cascode_drain cascode_gate cascode_source 0 sg13_hv_nmos w=200u l=2u ng=20 as=43.8p ad=38p ps=48.76u pd=7.6u
 
 .control
 * vdss is the saturation voltage that the psp model computes at each time point
-save v(xafe.xcore.xpreamp.xamp.fold) v(xafe.xcore.xpreamp.xamp.drive) v(xafe.pre)
+save v(xafe.xcore.xpreamp_xamp_fold) v(xafe.xcore.xpreamp_xamp_drive) v(xafe.pre)
 save @n.xsink.nsg13_hv_nmos[vdss] @n.xcascode.nsg13_hv_nmos[vdss]
 
 * full scale in each gain, high gain on the largest detector
@@ -43,8 +43,8 @@ while index < 2
   tran 1n 1.5u
 
   * least margin over the run once the replicas follow, rest included
-  let fold = v(xafe.xcore.xpreamp.xamp.fold)
-  let drive = v(xafe.xcore.xpreamp.xamp.drive)
+  let fold = v(xafe.xcore.xpreamp_xamp_fold)
+  let drive = v(xafe.xcore.xpreamp_xamp_drive)
   let sink_gap = fold - @n.xsink.nsg13_hv_nmos[vdss]
   let cascode_gap = drive - fold - @n.xcascode.nsg13_hv_nmos[vdss]
   let sink_least = 0

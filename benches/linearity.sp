@@ -21,7 +21,7 @@ while index < points
   meas tran highest max v(out) from=0.3u to=2u
   meas tran x_rest avg v(xafe.x) from=0.1u to=0.28u
   meas tran x_lowest min v(xafe.x) from=0.3u to=2u
-  meas tran drive_lowest min v(xafe.xcore.xpreamp.xamp.drive) from=0.3u to=2u
+  meas tran drive_lowest min v(xafe.xcore.xpreamp_xamp_drive) from=0.3u to=2u
   let amplitude[index] = highest - rest
   let lowest_x[index] = x_rest - x_lowest
   let lowest_drive[index] = drive_lowest

@@ -89,8 +89,8 @@ foreach level 1 0
   alterparam i_in = 1
   reset
   ac dec 50 1meg 2g
-  let fold_turn = 180 / pi * (cph(v(xcore.xpreamp.xamp.fold) / v(in)) - cph(v(xcore.xpreamp.xamp.fold) / v(in))[0])
-  let follower_turn = 180 / pi * (cph(v(amp_out) / v(xcore.xpreamp.xamp.drive)) - cph(v(amp_out) / v(xcore.xpreamp.xamp.drive))[0])
+  let fold_turn = 180 / pi * (cph(v(xcore.xpreamp_xamp_fold) / v(in)) - cph(v(xcore.xpreamp_xamp_fold) / v(in))[0])
+  let follower_turn = 180 / pi * (cph(v(amp_out) / v(xcore.xpreamp_xamp_drive)) - cph(v(amp_out) / v(xcore.xpreamp_xamp_drive))[0])
   let hertz = real(frequency)
   let fold_pole = vecmin(hertz + 1e15 * (fold_turn gt -45))
   let follower_pole = vecmin(hertz + 1e15 * (follower_turn gt -45))

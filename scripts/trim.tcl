@@ -55,13 +55,9 @@ namespace eval trim {
     variable scan_range {50e3 3.2e6}
     variable scan_steps 6
 
-    # gate lines whose excursion under a train is printed
-    # the high-gain rf unit and one rp unit have their own gate behind a series resistor
-    variable gates {
-        vgf xafe.vgf vgp xafe.vgp
-        rf_gate xafe.xcore.xpreamp.xfeedback.xslice1.xrf.gate_local
-        rp_gate xafe.xcore.xpzc.xrp1.gate_local
-    }
+    # gate lines whose excursion under a train is printed, with the core's own nodes added by
+    # core_nodes: the high-gain rf unit and one rp unit have their own gate behind a series resistor
+    variable gates {vgf xafe.vgf vgp xafe.vgp}
 
     variable kits {ihp-sg13g2}
     variable processes {tt ss ff sf fs}
@@ -141,6 +137,26 @@ proc trim::parse {arguments} {
     }
     set trim::jobs [option jobs 4]
     file mkdir [option dir]
+}
+
+# the core's inner nodes in the netlist's own names: hierarchical on the schematic, flat on the
+# extraction, where the rp units are alike and one is found by its gate resistor from vgp
+proc trim::core_nodes {netlist} {
+    set stream [open $netlist r]
+    set text [read $stream]
+    close $stream
+    if {[regexp {\mxpreamp_xamp_drive\M} $text]} {
+        if {![regexp -line {^X\S*\s+(?:vgp\s+(\S+)|(\S+)\s+vgp)\s+\S+\s+rhigh\M} $text -> first second]} {
+            fail "no rp unit gate resistor on vgp in $netlist"
+        }
+        return [dict create drive xafe.xcore.xpreamp_xamp_drive \
+            rf_gate xafe.xcore.xpreamp_xfeedback_xslice1_xrf_gate_local rp_gate xafe.xcore.$first$second]
+    }
+    if {[regexp {\.subckt\s+preamp_amp\M} $text] || [regexp {\.include\s+\S*preamp\.spice} $text]} {
+        return [dict create drive xafe.xcore.xpreamp.xamp.drive \
+            rf_gate xafe.xcore.xpreamp.xfeedback.xslice1.xrf.gate_local rp_gate xafe.xcore.xpzc.xrp1.gate_local]
+    }
+    fail "neither the core's schematic nor its extraction in $netlist"
 }
 
 # model lines of one corner, where the sign-off tool gives none
@@ -454,6 +470,10 @@ proc trim::bench {} {
     variable train_start
     variable rate_count
     variable rate_period
+    variable gates
+
+    set core [core_nodes [option netlist]]
+    set gates [dict merge $gates [dict filter $core key *_gate]]
 
     lassign [pick_peak] peak raw
     foreach code {0 1 2 3} time $raw {
@@ -479,7 +499,7 @@ proc trim::bench {} {
         full_high_tenth [train_case 1 20e-15 2e-6 20 $peak $code]]
     set levels [list \
         "meas tran lowest_pre min v(xafe.pre) from=$train_start to=[train_stop [dict get $trains train]]" \
-        "meas tran lowest_drive min v(xafe.xcore.xpreamp.xamp.drive) from=$train_start to=[train_stop [dict get $trains train]]"]
+        "meas tran lowest_drive min v([dict get $core drive]) from=$train_start to=[train_stop [dict get $trains train]]"]
 
     # longest first, so the short runs fill in beside them
     set runs {}
