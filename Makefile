@@ -5,6 +5,8 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).spice)
+# the blocks that stay schematics, beside the extracted core
+AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
 .PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
@@ -17,6 +19,10 @@ build: build/netlist.spice
 build/netlist.spice: $(SCHEMATICS)
 	mkdir -p build
 	for file in $(SCHEMATICS); do echo ".include \"$(CURDIR)/$$file\""; done > $@
+
+# the same with the extracted core, for the trim runs
+build/netlist_extracted.spice: $(AROUND_CORE) extract
+	for file in $(AROUND_CORE) build/layout/core.spice; do echo ".include \"$(CURDIR)/$$file\""; done > $@
 
 check: build signoff tests
 	@echo "pending rows:"
@@ -33,18 +39,18 @@ tests:
 	tclsh tests/all.tcl
 
 # every bench at the typical corner
-characterise:
+characterise: extract
 	$(SIGNOFF) sim signoff/afe.toml pulse noise power linearity loop startup trim --corner typical
 
 # detector leakage beyond the 20 nA that the fast corner carries
-leakage:
+leakage: extract
 	$(SIGNOFF) sim signoff/afe.toml pulse --corner fast --at leakage=5e-8,1e-7 --out build/signoff/leakage
 
 # false charge and settling of a gain change at idle and after a full-scale pulse, at every corner,
 # then on mismatch samples at typical, outside CI; each run leaves spec/table.md and spec/values.csv.
 # Both runs are made even when the first reports a missed row, and the target then fails.
 GAIN_TOGGLE_OUT ?= build/signoff/gain_toggle
-gain-toggle:
+gain-toggle: extract
 	status=0; \
 	$(SIGNOFF) sim runs/gain_toggle.toml gain_toggle gain_toggle_pulse --corner typical,slow,fast --samples 0 -j 2 \
 		--out $(GAIN_TOGGLE_OUT)/corners || status=1; \
@@ -52,20 +58,20 @@ gain-toggle:
 	exit $$status
 
 # crossings of the supply, temperature and passive ranges, outside CI
-crossings:
+crossings: extract
 	$(SIGNOFF) sim runs/crossings.toml pulse loop startup linearity headroom buffers -j 6 --out build/signoff/crossings \
 		--corner fast_low_supply,slow_fast_passives,fast_slow_passives
 
-trim: build
-	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim
+trim: build/netlist_extracted.spice
+	tclsh scripts/trim.tcl trim -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/trim
 
 # rate at which each amplitude reaches a change of 2%, outside CI; two runs at once
-rate-scan: build
-	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/rate_scan -jobs 2
+rate-scan: build/netlist_extracted.spice
+	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/rate_scan -jobs 2
 
 # tail per pzc code in candidate windows against the simulator's scatter, outside CI
-trim-resolution: build
-	tclsh scripts/trim.tcl resolution -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist.spice -dir build/trim_resolution -jobs 2
+trim-resolution: build/netlist_extracted.spice
+	tclsh scripts/trim.tcl resolution -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/trim_resolution -jobs 2
 
 # written aside first, so that a failed run leaves the committed table as it was
 oppoint: build

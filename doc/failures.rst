@@ -128,3 +128,17 @@ Guard-ring tap that joined the gate
 -----------------------------------
 
 A via stack on the middle of the bottom side of a generated MOS guard ring shorted the ring to the gate in the sign-off's extraction, which reads a flattened GDS, while Magic's hierarchical extraction of the same layout was correct. The layout script now taps each ring on its left side, level with the channel.
+
+Operating point of the extraction under KLU
+-------------------------------------------
+
+The front end with the extracted core found no operating point under KLU at any corner: dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped at the bias generator's gate node with every node NaN (pulse bench, typical, Magic's extraction as the sign-off tool writes it). Sparse found the point, but the core's bench alone then took about three minutes a corner. Scratch copies of the extraction at typical, each an ``op`` of the whole front end, narrowed the cause:
+
+* the 1,249 floating resistor-body nets, with their couplings, taken out: no point;
+* the series rhigh strips merged into one resistor each: no point;
+* every coupling capacitor taken out: point found in 22 s;
+* the 20 Cf MIMs on in replaced by ideal capacitors: point found in 19 s, while the same for the amplifier's MIMs, the unit gate MIMs or the MIMs on x left it unsolved;
+* a relative pivot tolerance (``pivrel``) of 0.01 found the point at the three corners, but 0.003 and 0.03 did not, so that was luck and not a fix;
+* nodesets on the core's eight port levels taken from a Sparse operating point of the same corner found it at typical and fast, not at slow.
+
+The extraction writes every finger of a MOS as a device of its own (240 for the input device, 88 for the fold sink, 794 MOS in all), each a PSP instance with its own internal nodes, where the schematic has one device with ng fingers. With the parallel fingers merged into one device each, as LVS merges them, KLU found the point at the three corners with no nodeset, in 15 to 26 s for an ``op`` and a 3 us transient. ``scripts/merge_extraction.tcl`` now writes that netlist from the tool's extraction, and both configurations simulate it through the ``extracted`` key, which the tool checks against the schematic. It also merges each chain of resistor strips into one resistor whose contact resistance counts every strip's contacts, which halves the cost of a transient (the 30 unit gate feeds were 1,200 strips), and shares the capacitance of the nodes inside a chain between its ends by their place along it. The effective high-gain feedback capacitance of the core's bench moves from 8.29 fF over the Cf unit on Magic's netlist (Sparse) to 8.56 fF with the fingers merged and 8.61 fF with the strips merged too (typical, the layout of commit 516cc64). The pulse bench on the extraction now takes 85 s for the three corners at once, and the core's bench 36 s.
