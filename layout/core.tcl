@@ -155,10 +155,11 @@ proc track {net y x1 x2 {width 0.4}} {
 
 # a cell's bus starts empty
 proc new_bus {} {
-    global tracks segments drops
+    global tracks segments drops jogs
     set tracks [dict create]
     set segments {}
     set drops {}
+    set jogs [dict create]
 }
 new_bus
 
@@ -178,8 +179,16 @@ proc clash {net x y1 y2} {
 # a drop from metal3 at (x, y) to the net's track; with bottom 0 the lower end
 # is left to a stack that brings its own metal4
 proc drop {net x y {bottom 1}} {
-    global tracks
+    global tracks jogs
     riser $net $x $y [lindex [dict get $tracks $net] 0] $bottom
+    if {[dict exists $jogs $net]} { jog $x {*}[dict get $jogs $net] }
+}
+
+# a net that runs on metal2 under a vss track is reached from a landing pad
+# beside that track
+proc jog {x land line} {
+    via via2 $x $land
+    wire metal2 $x $land $x $line
 }
 
 # metal4 from one metal3 point to another
@@ -447,7 +456,7 @@ proc draw_amp {} {
 }
 # slice switches and gain logic: nmos row, channel, pmos row
 proc draw_switches {} {
-    global tracks
+    global tracks jogs
 
     set pitch 11.0
     set logic_x [expr {20 * $pitch + 1}]
@@ -459,6 +468,7 @@ proc draw_switches {} {
     # the drops of cf_end and rf_end instead of beside them
     set fb_low -2.6
     set fb_high 30.3
+    set fb_land [expr {$fb_high - 1.2}]
 
     # channel rows, n gates below the p gates. vss runs between fb and vhold,
     # whose movement the nineteen held plates would carry into in
@@ -474,7 +484,14 @@ proc draw_switches {} {
         track $net [dict get $row_y $net] -4 [expr {$right + 3}]
     }
     track fb_low $fb_low -4 [expr {$right + 1.5}]
-    track fb_high $fb_high -1 [expr {$right + 1.5}]
+
+    # every unit-end riser leaves the strip across the upper fb line, so that line
+    # runs on metal2 under a vss track, and the p drops of fb land below it
+    track vss $fb_high -2.5 [expr {$right + 0.6}] 0.8
+    dict set tracks vss [list [dict get $row_y vss] -4 [expr {$right + 3}]]
+    wire metal2 -1 $fb_high [expr {$right + 1.5}] $fb_high 0.4
+    dict set tracks fb_high [list $fb_land -1 [expr {$right + 1.5}]]
+    dict set jogs fb_high [list $fb_land $fb_high]
     foreach net {low_gain nor1 comp_en_b comp_en nand1 nor2 high_gain} {
         track $net [dict get $row_y $net] [expr {$logic_x - 0.5}] [expr {$right + 3}]
     }
@@ -561,7 +578,11 @@ proc draw_switches {} {
     }
     tie_drops [expr {$right - 0.3}] $p_y
 
-    riser fb [expr {$right + 1.5}] $fb_low $fb_high
+    riser fb [expr {$right + 1.5}] $fb_low $fb_land
+    jog [expr {$right + 1.5}] $fb_land $fb_high
+
+    # upper vss track onto the vss row
+    riser vss -2.2 [dict get $row_y vss] $fb_high
 
     # ports, on the channel's left end
     pin fb metal3 -4 $fb_low
@@ -779,10 +800,22 @@ proc draw_fb_units {} {
     set y0 19.0
     set x1 0.5
     set x2 [expr {$x0 + 27 * 8 + 11.0}]
-    foreach {net y} {in 13 vss 11.5 pre 10 x 8.5 vwell 7 vgf 5.5 vgp 4} {
+    foreach {net y} {in 13 vss 11.5 vwell 7 vgf 5.5 vgp 4} {
         track $net $y $x1 $x2
     }
-    foreach {net x} {vgp 1.5 vgf 3.0 vwell 4.5 vss 5.5 in 7.5 pre 10.5 x 12.0} {
+
+    # pre and x run on metal2 under vss, because every unit end and plate
+    # node leaves the array across them. their drops land on pads between the tracks
+    foreach {net y land x} {pre 10 10.8 10.5 x 8.5 9.25 12.0} {
+        wire metal2 [expr {$x - 0.2}] $y $x2 $y 0.3
+        track vss $y [expr {$x + 0.75}] [expr {$x2 + 0.3}] 0.6
+        dict set ::tracks $net [list $land $x $x2]
+        dict set ::jogs $net [list $land $y]
+        lead $net $x $y
+        via via2 $x $y
+    }
+    dict set ::tracks vss [list 11.5 $x1 $x2]
+    foreach {net x} {vgp 1.5 vgf 3.0 vwell 4.5 vss 5.5 in 7.5} {
         lassign [dict get $::tracks $net] ty
         lead $net $x $ty
     }
@@ -855,9 +888,16 @@ proc draw_fb_units {} {
         }
     }
 
+    # vss between the plate-node lines and pre in each gap, at the high-gain
+    # plate's free slot in its own gap
+    set top [expr {$y0 + 16.6 * 7 - 3.5}]
+    for {set c 1} {$c < 7} {incr c} {
+        set slot [expr {$c == 3 ? 3 : 4}]
+        riser vss [expr {$x0 + 27.0 * $c + 27.0 + 1.0 + 1.3 * $slot}] $top [lindex [dict get $::tracks vss] 0] 0
+    }
+
     # vss grid on topmetal1 between the rows and columns, so that no top
     # plate of cf faces one of cp unshielded
-    set top [expr {$y0 + 16.6 * 7 - 3.5}]
     for {set c 0} {$c < 7} {incr c} {
         set gx [expr {$x0 + 27.0 * ($c + 1) + 5.0}]
         wire metal6 $gx $y0 $gx $top 1.64
@@ -985,10 +1025,35 @@ set units_y [expr {$row_y + 0.9 * ([llength $rows] + 1) + 2.0}]
 track vwell $vwell_y 4.5 [expr {$cap_x + 33}]
 dict for {name route} $routes {
     lassign $route y below above
-    track $name $y $below $above
+    if {$name in {rf_end1 cf_end1}} {
+        wire metal2 $below $y $above $y
+        via via2 $below $y
+        via via2 $above $y
+    } else {
+        track $name $y $below $above
+    }
     riser $name $below $switch_top $y 0
     riser $name $above $units_y $y 0
 }
+
+# the high-gain slice's ends cross the channel on metal2 under vss, which fills
+# their own row and the free rows beside it. the vss is taken down to the track
+# over the switch strip
+set shield_x [expr {$switch_x + 6.4}]
+set shield_rows {}
+foreach name {rf_end1 cf_end1} {
+    lassign [dict get $routes $name] y below above
+    foreach side {-0.9 0.9} {
+        set shield_y [expr {$y + $side}]
+        track vss $shield_y $shield_x [expr {$above + 0.8}]
+        lappend shield_rows $shield_y
+    }
+    rect metal3 [expr {$below + 0.45}] [expr {$y - 1.1}] [expr {$above - 0.45}] [expr {$y + 1.1}]
+    lappend segments [list vss $y [expr {$below + 0.45}] [expr {$above - 0.45}] 1.1]
+}
+set shield_rows [lsort -real $shield_rows]
+riser vss $shield_x [lindex $shield_rows end] [expr {$switch_y + 30.3}]
+foreach shield_y [lrange $shield_rows 0 end-1] { via via3 $shield_x $shield_y }
 place fb_units $units_box 0 $units_y
 
 # in straight up between vss lines, pre beside them
