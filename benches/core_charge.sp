@@ -35,6 +35,7 @@ xcw9 x 0 cparasitic c=30f
 idet 0 in pulse(0 {q/10n} {t0} 2n 2n 8n 10u 1)
 ileak 0 in {leakage}
 cdet in 0 {cdet}
+iac 0 in dc 0 ac 1
 
 * digital inputs
 vhg hg_source 0 {gain*vdd}
@@ -53,11 +54,21 @@ compose gains values 1 0
 let step = vector(2)
 let decay = vector(2)
 let unit_ff = 0
+let cf_300k_ff = 0
+let cf_1meg_ff = 0
+let vhold_pre_pct = 0
 let index = 0
 
-* cf unit from its current at 1 MHz
-ac lin 1 1meg 1meg
-let unit_ff = 1e15 * abs(imag(i(vunit_bottom))) / (2 * pi * 1e6)
+* cf unit from its current, and the high-gain feedback where the shaper looks,
+* from the current into in: Cf = Im(-I/v(pre))/w at 300 kHz and 1 MHz
+* (lin 2 gives one point in this ngspice, so the middle point is unused)
+ac lin 3 300k 1meg
+let omega = 2 * pi * real(frequency)
+let unit_ff = 1e15 * abs(imag(i(vunit_bottom)[2])) / omega[2]
+let feedback = imag(-1 / v(pre)) / omega
+let cf_300k_ff = 1e15 * feedback[0]
+let cf_1meg_ff = 1e15 * feedback[2]
+let vhold_pre_pct = 100 * real(v(vhold)[2] / v(pre)[2])
 
 * step taken back to the charge's centre from two points 50 ns apart, once the loop has settled,
 * so the decay during the rise costs no amplitude. the decay is the time to 1/e of that step
@@ -95,6 +106,9 @@ echo "step_low_mv_fc = $&step_low_mv_fc"
 echo "decay_high_us = $&decay_high_us"
 echo "decay_low_us = $&decay_low_us"
 echo "cf_unit_ff = $&unit_ff"
+echo "cf_300k_ff = $&cf_300k_ff"
+echo "cf_1meg_ff = $&cf_1meg_ff"
+echo "vhold_pre_pct = $&vhold_pre_pct"
 echo "cf_high_ff = $&cf_high_ff"
 echo "extra_cf_high_ff = $&extra_cf_high_ff"
 .endc
