@@ -41,9 +41,16 @@ XM58 hold_out hold_mirror vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=12.06p ad=6.84
 * 400 kohm, 1540 squares
 XR2 hold_out hold_filter vss rppd w=0.5u l=385u b=0
 XR3 hold_filter vhold vss rppd w=0.5u l=385u b=0
-* 10 pF, also keeps vhold still when a switch edge lands on it
+* 35 pF, about 40 pF with the held plates, so 9% and not 26% of what the drawn wiring
+* couples into vhold reaches in through the plates. it also keeps vhold still when a
+* switch edge lands on it
 XC2 vhold vss cap_cmim w=57.7u l=57.7u
 XC3 vhold vss cap_cmim w=57.7u l=57.7u
+XC9 vhold vss cap_cmim w=57.7u l=57.7u
+XC10 vhold vss cap_cmim w=57.7u l=57.7u
+XC11 vhold vss cap_cmim w=57.7u l=57.7u
+XC12 vhold vss cap_cmim w=57.7u l=57.7u
+XC13 vhold vss cap_cmim w=57.7u l=57.7u
 
 * rf replica
 * four diode-connected units at 180 nA each give 2.5 Mohm a unit and 1.1 V of overdrive at slow
