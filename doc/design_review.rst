@@ -194,3 +194,29 @@ Gain change record
 
 At fast the leakage through the one high-gain unit holds pre 49 mV below in, and the plates held at the in level meet pre when the slices close (P2). On the samples the mismatch between vhold and in sets the charge, and 14 of 16 samples exceed 2 fC going to high gain, so the blanking time after a gain change is 1 us. A change 0.5 us after a full-scale pulse gives 2.1 to 2.4 pC going to low gain and 0.22 to 0.36 pC going to high gain, and 2 us after it 0.13 to 0.27 pC and 38 to 159 fC.
 
+Review of the drawn core
+------------------------
+
+The drawn core of commit 516cc64 was reviewed from its layout script, its extraction and AC runs at typical. Findings D1 to D3 concern the feedback capacitance that the wiring adds, and each is judged by the rows feedback_capacitance_* of ``signoff/core.toml``, bounded at the schematic's effective feedback capacitance at the same frequency and corner plus 4 fF. Figures are from ``signoff sim signoff/core.toml core_charge --corner typical,slow,fast`` on the extraction, before and after the changes, and the changes are described in ``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - run and outcome
+   * - D1
+     - The pre-side nets coupled 11.1 fF into the open ends of the 19 unused Rf units, whose charge reaches in over 0.1 to 0.5 us.
+     - vss between fb and the unit ends where they cross, pre and x on metal2 under vss at the bottom edge of the units, the high-gain slice's ends on metal2 under vss in the channel.
+     - The open ends add 6.1 fF at 300 kHz and 2.7 fF at 1 MHz (couplings zeroed in a scratch copy, typical), most of it fb across the Rf switches' own metal. Open.
+   * - D2
+     - The step at 50 and 100 ns read about the 10 MHz value of the feedback capacitance.
+     - The bench takes Im(-I/v(pre))/w at 300 kHz and 1 MHz, and the rows judge each frequency at each corner.
+     - 30.7 to 30.9 fF above the schematic at 300 kHz and 24.3 to 25.4 fF at 1 MHz before, 19.7 to 19.9 and 15.6 to 16.4 fF after. Open.
+   * - D3
+     - vhold moved 0.22 to 0.27% of pre, about 10 fF of feedback through the held plates.
+     - vss between the plate-node lines and pre in the MIM array and over the upper fb line, and 35 pF in vhold's filter in place of 10 pF.
+     - vhold moves 0.054 to 0.067% of pre, 2.5 fF of feedback at typical. Input capacitance 10.9 pF against 10.2 pF, ENC 0.1973 fC against 0.1959 fC (noise_shares and noise benches, typical, schematic). Open with D1 and D2.
+

@@ -124,6 +124,20 @@ The first cut of the drawn core (commit fd264f2) gave an effective high-gain fee
 
 The run of ``signoff/core.toml`` on a clean clone of 178421b gives 8.3, 7.8 and 10.0 fF over the unit at typical, slow and fast, 17 to 18.5 fF above the schematic against the 4 fF budget. The rows stay open. The same AC run on this layout shows vhold still moving 0.25% of pre. The extracted wiring from the high-gain slice's nodes, pre and x into vhold and the held plates' nodes, weighted by how far each moves, accounts for about a third of that, and the rest is not traced yet.
 
+The step read 50 and 100 ns after the charge missed the charge that the pre-side nets couple into the open ends of the 19 unused Rf units, which reaches in over 0.1 to 0.5 us through each 2.5 Mohm unit. The core's bench now takes the effective feedback capacitance from an AC run with a current into in, Cf = Im(-I/v(pre))/w at 300 kHz and 1 MHz, and prints vhold over pre at 1 MHz. On the layout of 516cc64 it gives 216.1 and 211.7 fF at typical against 185.3 and 186.8 fF on the schematic, 30.9 and 24.9 fF above it, with vhold moving 0.24% of pre (``signoff sim signoff/core.toml core_charge``, extracted, every corner within 0.6 fF of typical). The following changes were made, with the couplings read from the extraction (pre-side nets into the open ends, and into vhold with the held plates' nodes, x counted at half):
+
+* the upper fb line of the switch strip runs on metal2 under a vss track, because every unit-end riser crosses it: fb into the open ends from 5.6 to 4.2 fF and into the held nodes from 13.7 to 12.2 fF (the strip extracted alone);
+* pre and x run on metal2 under vss along the bottom edge of the feedback units, where every unit end and plate node leaves the array across them, and vss fills the free rows beside rf_end1 and cf_end1 in the channel above the switch strip: with the first change, open ends from 12.0 to 7.7 fF and held nodes from 37.5 to 32.2 fF;
+* rf_end1 and cf_end1 cross that channel on metal2 under vss: open ends 6.9 fF, held nodes 31.7 fF;
+* a vss line stands between the plate-node lines and pre in each gap of the MIM array: held nodes 25.1 fF;
+* vhold has 35 pF in the feedback bias in place of 10 pF, about 40 pF with the plates, so 9% and not 26% of what is coupled into it reaches in.
+
+The first change gained less than expected. With the upper fb line taken out the strip's coupling from fb fell by 8.4 fF, but most of that was the p switches' own drain and source metal, which went with it, and the crossings were only about 0.08 fF a slice. About 0.21 fF a slice from fb into the Rf switch's open end and 0.64 fF into the Cf switch's plate node stay at the switches, 4.1 and 11.9 fF in all.
+
+The same run now gives 205.1 and 202.9 fF at typical, 19.8 and 16.0 fF above the schematic, and vhold moves 0.060% of pre (0.054 to 0.067% over the corners). A scratch copy of the extraction with groups of couplings set to zero, run at typical, splits the excess at 300 kHz and 1 MHz: the open ends 6.1 and 2.7 fF, vhold and the held plates 2.5 and 2.5 fF, in to the pre side 3.7 and 3.6 fF, and 7.5 and 7.4 fF that these groups do not hold. The largest other couplings from the pre side go to vgf (41.8 fF) and vwell (29.8 fF), which reach in through every unit's channel, and in carries 0.72 pF of wiring. The rows stay open.
+
+The larger vhold capacitance costs input capacitance, because the held plates then sit more firmly between in and ground. The noise_shares bench gives 10.9 pF against 10.2 pF before, and the ENC at 20 pF is 0.1973 fC against 0.1959 fC (typical, schematic). Placing it inside the feedback bias, after the 800 kohm filter, leaves the filter resistance and the core's area unchanged and lowers the buffer noise that reaches vhold, but it lengthens vhold's time constant at power-up from about 12 to 32 us.
+
 Guard-ring tap that joined the gate
 -----------------------------------
 
