@@ -128,3 +128,8 @@ Guard-ring tap that joined the gate
 -----------------------------------
 
 A via stack on the middle of the bottom side of a generated MOS guard ring shorted the ring to the gate in the sign-off's extraction, which reads a flattened GDS, while Magic's hierarchical extraction of the same layout was correct. The layout script now taps each ring on its left side, level with the channel.
+
+Noise shares on the extraction
+------------------------------
+
+The schematic deck of the noise shares named the core's devices by their schematic paths, which the extraction renumbers, so it could not run there. The shares are now taken by ``scripts/noise_shares.tcl``, which finds the core's devices by their nets. Its first run stopped on a device whose figure was missing, because ngspice wrote its gmin stepping notes to stderr in the middle of a line echoed to stdout, and both went to one log. The figures are now read from stdout alone, and both streams are searched for errors. On the schematic the script gives the figures of the former deck (noise shares bench with ``--schematic``, typical).

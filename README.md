@@ -101,6 +101,38 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's dev
 
 The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, and the high-gain feedback capacitance over the Cf unit. In the CI run of 3cd9126, on the extracted core, the decay rows are met at every corner, and the feedback capacitance is 17 to 18.5 fF above the schematic's figure against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
+The noise benches run on the extraction. At typical the ENC at 20 pF is 0.200 fC (noise bench, row enc_stretch met by 0.15%), against 0.196 fC on the schematic, and the input capacitance is 10.16 pF (noise shares bench, row input_capacitance, open), against 10.18 pF. The charge gain at out is 15% lower than on the schematic in the same runs (1.62 against 1.90 mV/fC for 100 fC at 20 pF). The extraction adds 0.72 pF of wiring capacitance to in, 0.59 pF of it to vdd and vss, and yet the input capacitance fell by 0.02 pF, which is not yet explained. The shares of the squared ENC at 20 pF are below, each from `signoff sim signoff/afe.toml noise_shares --corner typical`, with `--schematic` for the first column, which gives the figures of the former schematic deck.
+
+| share | schematic (%) | extraction (%) |
+|---|---|---|
+| input | 38.10 | 33.51 |
+| input_cascode | 0.017 | 0.008 |
+| fold_sink | 17.95 | 15.60 |
+| fold_cascode | 0.013 | 0.012 |
+| load | 2.30 | 2.00 |
+| load_cascode | 0.001 | 0.001 |
+| follower | 0.003 | 0.002 |
+| preamp_bias | 1.69 | 0.90 |
+| bias_filters | 3.44 | 3.35 |
+| rf_high | 2.90 | 3.09 |
+| rf_unused | 13.66 | 17.22 |
+| unused_switches | 0.36 | 0.31 |
+| vhold | 1.35 | 1.45 |
+| vwell | 0.82 | 0.84 |
+| vgf | 3.04 | 3.00 |
+| vgp | 0.003 | 0.002 |
+| pzc | 0.29 | 0.36 |
+| bias | 0.69 | 0.84 |
+| shaper_input | 1.33 | 1.76 |
+| shaper_rs_ri | 4.07 | 5.45 |
+| shaper_other | 5.37 | 7.10 |
+| fold_cascode_filter | 0.001 | 0.001 |
+| compensation | 0.43 | 0.32 |
+| gain_logic | 0.0001 | 0.0002 |
+| rest | 2.17 | 2.85 |
+
+The last three groups were part of the rest in the schematic deck. The rest now holds the MIMs' series resistors, the fixture's resistors and the extraction's ties of floating nets.
+
 ## Use
 
 Two commands do all of the set-up and the work. `make characterise` runs every bench at the typical corner and prints its figures. `make check` is the test command: it runs `signoff run` whole on every configuration in `signoff/` and then the Tcl tests, and prints the list of open items. `.ci/run` installs what the tests use and calls `make check`.
@@ -111,12 +143,26 @@ Two commands do all of the set-up and the work. `make characterise` runs every b
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configurations are `signoff/afe.toml`, for the front end, and `signoff/core.toml`, for the drawn core. The first includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
 
-The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`. Every bench runs the schematic of every block as transistors, with junction areas on every device and marked wire loads on the long nets.
+The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, and the noise shares, which are `scripts/noise_shares.tcl`. Every bench runs the schematic of every block as transistors, with junction areas on every device and marked wire loads on the long nets.
+
+The extraction renumbers the core's devices, so the noise shares bench finds them by their terminal nets. It flattens the core subcircuit of the netlist that it is given, schematic or extraction, and sorts every MOS and resistor into a group. It stops with an error when a device fits no group, when a group of the core is empty, when the netlist is missing and when ngspice fails. The devices of bias, fbbias and the shaper keep their schematic paths. `tclsh scripts/noise_shares.tcl groups -netlist build/layout/core.spice` prints the number of devices in each group.
+
+| group | devices of the core |
+|---|---|
+| input | the PMOS whose gate is in |
+| input_cascode, fold_sink, fold_cascode, load, load_cascode, follower | the amplifier's devices, by their gate and channel nets (xpreamp_xamp_vcp1, vbn, vbc, vbp, vcp, drive) |
+| preamp_bias, bias_filters, fold_cascode_filter | the reference copies and resistors, by the nets that they end on |
+| rf_high, rf_unused, pzc | each unit is the chain of 0.3 x 9.4 um PMOS on vwell with one gate, with the resistor that feeds that gate; a unit fed from vgp is Rp, one fed from vgf is Rf, and the Rf unit whose slice switches have their gates on vdd or vss is the high-gain one |
+| rf_high, unused_switches | switches with a channel terminal on an Rf unit's far end or on a Cf plate, by whether their gates are tied |
+| compensation | devices on xpreamp_xamp_comp and xpreamp_xamp_hold_bias |
+| gain_logic | the rest of the devices whose gates are on high_gain or the gain logic's nets |
+
+Shorted dummies, the extraction's ties of floating nets and the capacitors make no noise that a share counts. The shares are of the squared ENC at 20 pF in high gain, each device's output noise density integrated from 1 kHz to 1 GHz. The input capacitance comes from the input device's part of the ENC at 10, 20 and 30 pF, which is a line in Cdet.
 
 ## Simulation
 
-Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise bench returns to the default solver, because KLU breaks the noise analysis. The core's bench returns to it too, because with KLU the operating point of the extracted core fails (`doc/failures.rst`).
+Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise benches return to the default solver, because KLU breaks the noise analysis. The core's bench returns to it too, because with KLU the operating point of the extracted core fails (`doc/failures.rst`).
 
 ## Run times
 
-The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs); the front end's benches have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
+The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs). On the extraction at typical the noise bench took 65 s and the noise shares bench 68 s, run side by side; the other benches of the front end have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
