@@ -101,7 +101,7 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's dev
 
 The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, and the high-gain feedback capacitance over the Cf unit. In the CI run of 3cd9126, on the extracted core, the decay rows are met at every corner, and the feedback capacitance is 17 to 18.5 fF above the schematic's figure against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
-The noise benches run on the extraction. At typical the ENC at 20 pF is 0.200 fC (noise bench, row enc_stretch met by 0.15%), against 0.196 fC on the schematic, and the input capacitance is 10.16 pF (noise shares bench, row input_capacitance, open), against 10.18 pF. The charge gain at out is 15% lower than on the schematic in the same runs (1.62 against 1.90 mV/fC for 100 fC at 20 pF). The extraction adds 0.72 pF of wiring capacitance to in, 0.59 pF of it to vdd and vss, and yet the input capacitance fell by 0.02 pF, which is not yet explained. The shares of the squared ENC at 20 pF are below, each from `signoff sim signoff/afe.toml noise_shares --corner typical`, with `--schematic` for the first column, which gives the figures of the former schematic deck.
+The noise benches run on the extraction. At typical the ENC at 20 pF is 0.1999 fC (noise bench, row enc_stretch met by 0.07%), against 0.196 fC on the schematic, and the input capacitance is 10.16 pF (noise shares bench, row input_capacitance, open), against 10.18 pF. The charge gain at out is 15% lower than on the schematic in the same runs (1.62 against 1.90 mV/fC for 100 fC at 20 pF). The extraction adds 0.72 pF of wiring capacitance to in, 0.59 pF of it to vdd and vss, and yet the input capacitance fell by 0.02 pF, which is not yet explained. The shares of the squared ENC at 20 pF are below, each from `signoff sim signoff/afe.toml noise_shares --corner typical`, with `--schematic` for the first column, which gives the figures of the former schematic deck.
 
 | share | schematic (%) | extraction (%) |
 |---|---|---|
