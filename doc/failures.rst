@@ -156,3 +156,8 @@ The front end with the extracted core found no operating point under KLU at any 
 * nodesets on the core's eight port levels taken from a Sparse operating point of the same corner found it at typical and fast, not at slow.
 
 The extraction writes every finger of a MOS as a device of its own (240 for the input device, 88 for the fold sink, 794 MOS in all), each a PSP instance with its own internal nodes, where the schematic has one device with ng fingers. With the parallel fingers merged into one device each, as LVS merges them, KLU found the point at the three corners with no nodeset, in 15 to 26 s for an ``op`` and a 3 us transient. ``scripts/merge_extraction.tcl`` now writes that netlist from the tool's extraction, and both configurations simulate it through the ``extracted`` key, which the tool checks against the schematic. It also merges each chain of resistor strips into one resistor whose contact resistance counts every strip's contacts, which halves the cost of a transient (the 30 unit gate feeds were 1,200 strips), and shares the capacitance of the nodes inside a chain between its ends by their place along it. The effective high-gain feedback capacitance of the core's bench moves from 8.29 fF over the Cf unit on Magic's netlist (Sparse) to 8.56 fF with the fingers merged and 8.61 fF with the strips merged too (typical, the layout of commit 516cc64). The pulse bench on the extraction now takes 85 s for the three corners at once, and the core's bench 36 s.
+
+Noise shares on the extraction
+------------------------------
+
+The schematic deck of the noise shares named the core's devices by their schematic paths, which the extraction renumbers, so it could not run there. The shares are now taken by ``scripts/noise_shares.tcl``, which finds the core's devices by their nets. Its first run stopped on a device whose figure was missing, because ngspice wrote its gmin stepping notes to stderr in the middle of a line echoed to stdout, and both went to one log. The figures are now read from stdout alone, and both streams are searched for errors. On the schematic the script gives the figures of the former deck (noise shares bench with ``--schematic``, typical).
