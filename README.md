@@ -161,7 +161,11 @@ Shorted dummies, the extraction's ties of floating nets and the capacitors make 
 
 ## Simulation
 
-Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise benches return to the default solver, because KLU breaks the noise analysis. The core's bench returns to it too, because with KLU the operating point of the extracted core fails (`doc/failures.rst`).
+Every run uses ngspice with `method=gear reltol=1e-4`, the KLU solver and `rshunt=1e12`. With the default solver one factorisation of the 4,100 equations of the front end took 21 ms, and a 3 us transient took ten minutes. KLU needs the 1 Tohm shunt on every node to converge on the tap chains of the shaper, whose unused ends sit behind open switches. The noise benches return to the default solver, because KLU breaks the noise analysis.
+
+The core is simulated from its extraction in both configurations. `make extract` draws the core, has `signoff extract` extract it from a copy of `signoff/core.toml` without its extracted key, and writes `build/layout/core.spice` with `scripts/merge_extraction.tcl`, which both configurations name as the core's `extracted` netlist, so the tool checks it against the schematic in every run. The script merges the parallel fingers of each MOS into one device with ng fingers, as the schematic has them, and each chain of resistor strips into one resistor whose contact resistance counts the contacts of every strip. The capacitance of a node inside a chain is shared between the chain's ends by its place along the chain. With every finger a device of its own, as Magic writes them, KLU finds no operating point at any corner, and the 1,200 strips of the unit gate feeds double the cost of a transient (`doc/failures.rst`). The merged netlist reads 0.3 fF more high-gain feedback capacitance than Magic's own at typical.
+
+The extraction keeps the schematic's net names where the layout matches them uniquely, flattened (`xafe.xcore.xpreamp_xamp_drive` for the schematic's `xafe.xcore.xpreamp.xamp.drive`), and names the nets of the alike slices and units by position. The benches that probe the core's inner nets (headroom, linearity, loop) use the flattened names, so they run on the extraction only. The trim script reads its probes from the netlist that it is given, and finds an Rp unit's gate by its resistor from vgp. The noise shares bench finds the core's devices by their nets.
 
 ## Run times
 
