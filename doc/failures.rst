@@ -138,6 +138,45 @@ The same run now gives 205.1 and 202.9 fF at typical, 19.8 and 16.0 fF above the
 
 The larger vhold capacitance costs input capacitance, because the held plates then sit more firmly between in and ground. The noise_shares bench gives 10.9 pF against 10.2 pF before, and the ENC at 20 pF is 0.1973 fC against 0.1959 fC (typical, schematic). Placing it inside the feedback bias, after the 800 kohm filter, leaves the filter resistance and the core's area unchanged and lowers the buffer noise that reaches vhold, but it lengthens vhold's time constant at power-up from about 12 to 32 us.
 
+A third attempt first traced the 7.5 and 7.4 fF that those groups did not hold, with the same scratch copy at typical. Its AC run gives the sign-off figures when nothing is removed, and 185.1 and 186.6 fF with every coupling removed, within 0.3 fF of the schematic, so the whole excess is coupling. Setting further groups to zero one after another splits the rest:
+
+=====================================================================  =======  ======
+coupling removed                                                       300 kHz  1 MHz
+=====================================================================  =======  ======
+everything on comp, the low-gain compensation plate                    5.3 fF   5.7 fF
+pre side into vgf                                                      0.5 fF   0.5 fF
+pre into the vss shields over pre and x, which were left floating      0.7 fF   0.3 fF
+the amplifier's other internal wiring                                  0.6 fF   0.7 fF
+pre side into vwell                                                    0.2 fF   0.2 fF
+the rest of in's wiring                                                0.2 fF   0.3 fF
+pre side into the amplifier's nets                                     0.2 fF   0.1 fF
+everything else, supplies and device sizes                             -0.1 fF  -0.5 fF
+=====================================================================  =======  ======
+
+comp is held through about 20 Mohm in high gain and carries about 207 fF of wiring from the amplifier's tracks under its 4.7 pF MIM (finding D4 of the review), so it changes the high-gain loop itself and does not couple pre into in. It lies in the amplifier block, which is being reworked separately. The shields over pre and x along the bottom edge of the feedback units were drawn as metal3 but joined to nothing, so the extraction named each as a net of its own that relayed pre into its neighbours. The 3.7 fF from in to the pre side is in to pre 1.75 fF, in to cf_end1 1.0 fF and in to x 1.56 fF counted at half. In to cf_end1 belongs to the Cf unit as drawn, because every unit has it (in to the 19 held plates' nodes is 20.0 fF, 1.05 fF a unit), so it is left to the resizing of the high-gain Cf. Of in to pre, about 0.3 fF was the Rp units' pre ends crossing the in line at the left of the rows and about 0.4 fF the drops of pre crossing in's track at the bottom edge. The rest of in to pre and in to x were not located.
+
+Three changes were kept, each checked by the scratch AC run at typical (300 kHz and 1 MHz, from 205.14 and 202.90 fF):
+
+* the shields over pre and x join the vss track past the right end of the bottom edge: 204.46 and 202.55 fF;
+* a vss line stands between the pre line and the gate lines vgf and vgp at the left of the unit rows, and the Rp units' pre ends pass under the in line on metal2 with vss over them: 203.67 and 201.74 fF (pre into vgf from 41.6 to 0.9 fF, vgf moving 0.068% of pre instead of 0.18%);
+* the unused units' ends pass under the lines of rf_end1 and x on metal2 with vss over them: 203.00 and 201.43 fF (rf_end1 into the open ends from 1.42 to 1.05 fF, x from 1.03 to 0.36 fF).
+
+Three others were tried and not kept. In on metal2 under vss along the bottom edge, like pre and x, gave 208.91 and 207.04 fF, because the extraction puts 6.5 fF between the long metal2 lines of in and pre. In at the bottom of the edge's tracks gained 0.2 fF but put 13.6 fF from in to vgp, and the edge's lowest 3 um are taken by the top rows of the channel below the units. Moving vhold's row in the switch strip away from the slice nodes gained 0.08 and 0.05 fF but put vhold beside hold_en (6.9 to 29.8 fF), and the false charge of a change to high gain on the extraction rose from 47.3 to 53.4 fC (gain_toggle, typical).
+
+A T switch in the unused slices' Rf switches was judged in the scratch copy by moving fb's 4.07 fF into the open ends onto vhold, where its middle node would be held: 3.2 and 1.3 fF at typical (3.6 and 1.7 fF with that coupling removed outright). It was not drawn, because the rows would still miss by about 10 fF while comp stays as it is.
+
+``signoff sim signoff/core.toml core_charge`` on the extraction now gives:
+
+=======  ===============  ===============  =====================  =====================
+corner   Cf at 300 kHz    Cf at 1 MHz      over the schematic     vhold over pre
+=======  ===============  ===============  =====================  =====================
+typical  203.00 fF        201.43 fF        17.70 and 14.57 fF     0.058%
+slow     222.59 fF        220.37 fF        17.58 and 14.24 fF     0.052%
+fast     183.87 fF        182.83 fF        17.69 and 14.73 fF     0.064%
+=======  ===============  ===============  =====================  =====================
+
+The rows stay open, 13.6 to 13.7 fF over the budget at 300 kHz and 10.2 to 10.7 fF at 1 MHz. At typical the excess is 5.5 and 2.4 fF into the unused units' open ends (fb across the Rf switches 3.6 and 1.7 fF), 2.5 and 2.5 fF into vhold and the held plates' nodes, 3.4 and 3.2 fF from in to the pre side, 5.3 and 5.7 fF on comp, and about 1.0 and 0.8 fF of smaller couplings (scratch copy, on the kept layout). The schematic is unchanged. The false charge of a change to high gain is 47.3 fC on the extraction against 1.73 fC on the schematic, before and after these changes (gain_toggle, typical), so the extraction misses that row by itself, and the change to low gain gives 13.4 fC against 7.1 fC.
+
 Guard-ring tap that joined the gate
 -----------------------------------
 

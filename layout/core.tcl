@@ -697,10 +697,31 @@ proc fb_row {name y kind a b gate} {
         pad via2 $end $py
     }
     set line [dict get $lines $a]
-    wire metal3 $ax $py $line $py
+    if {$a eq "pre"} {
+        # pre passes under the in line on metal2, with vss over it
+        wire metal2 $ax $py $line $py
+        via via2 $line $py
+        set shield [dict get $lines vss_left]
+        rect metal3 [expr {$shield - 0.2}] [expr {$py - 0.3}] [expr {[dict get $lines in] + 0.5}] [expr {$py + 0.3}]
+        via via3 $shield $py
+    } else {
+        wire metal3 $ax $py $line $py
+    }
     drop $a $line $py
     set line [dict get $lines $b]
-    wire metal3 $bx $py $line $py
+    if {[string match rf_end* $b] && $b ne "rf_end1"} {
+        # an open end passes under the lines of rf_end1 and x on metal2, with vss over it
+        set left [dict get $lines vss_right]
+        set right [dict get $lines vss_shield]
+        set step [expr {$right + 0.8}]
+        wire metal2 $bx $py $step $py
+        via via2 $step $py
+        wire metal3 $step $py $line $py 0.4
+        rect metal3 [expr {$left - 0.2}] [expr {$py - 0.3}] [expr {$right + 0.2}] [expr {$py + 0.3}]
+        foreach shield [list $left $right] { via via3 $shield $py }
+    } else {
+        wire metal3 $bx $py $line $py
+    }
     if {$b eq "x"} {
         drop x $line $py
     } else {
@@ -815,6 +836,10 @@ proc draw_fb_units {} {
         via via2 $x $y
     }
     dict set ::tracks vss [list 11.5 $x1 $x2]
+
+    # the shields join the vss track past the right end. left alone they float
+    # and relay pre into the unit ends and plate nodes that cross them
+    rect metal3 $x2 8.2 [expr {$x2 + 0.6}] 11.7
     foreach {net x} {vgp 1.5 vgf 3.0 vwell 4.5 vss 5.5 in 7.5} {
         lassign [dict get $::tracks $net] ty
         lead $net $x $ty
@@ -827,7 +852,7 @@ proc draw_fb_units {} {
     # the high-gain unit's end joins pre through its closed switch, so its line
     # keeps vwell and x beside it and a vss line between it and the open ends of
     # the other units, which reach in through their own units
-    set lines [dict create in 19.5 vss_left 18.5 pre 17.5 vgf 16.5 vgp 15.5 \
+    set lines [dict create in 19.5 vss_left 18.5 pre 17.5 vss_gate 16.5 vgf 15.5 vgp 14.5 \
         vss_right 96.5 vwell 97.8 rf_end1 99.1 x 100.5 vss_shield 101.8]
     for {set k 2} {$k <= 20} {incr k} { dict set lines rf_end$k [expr {103.1 + 1.3 * ($k - 2)}] }
     fb_row dummy_bottom 16.0 dummy {} {} {}
@@ -842,7 +867,10 @@ proc draw_fb_units {} {
         }
     }
     fb_row dummy_top [expr {22.5 + 20.0 * 30}] dummy {} {} {}
-    drop vss [dict get $lines vss_shield] [expr {22.5 + 20.0 * 30 + 4.0}]
+    # vss between pre and the gate lines, which reach in through every unit's channel
+    foreach line {vss_shield vss_gate} {
+        drop vss [dict get $lines $line] [expr {22.5 + 20.0 * 30 + 4.0}]
+    }
 
     # mim array: six by five units in a ring of dummies, cp point-symmetric
     set pattern {

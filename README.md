@@ -96,10 +96,10 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's dev
 |---|---|
 | amplifier (bottom) | input device in four rows of 60 fingers, each in an n-well ring on vdd, inside a p+ ring on vss, its cascode beside it; bias resistors as straight rppd and rhigh strips joined in metal, with the MIMs over them |
 | switch strip | the 20 slices' rf, cf and hold switches in an nmos and a pmos row, the gain logic at the end, fb on tracks outside the two rows, the upper one on metal2 under vss where the unit ends leave the strip |
-| feedback units (top) | the 30 Rf and Rp units as rows, the high-gain unit next to the centre and Rp every third row, symmetric, with a dummy row at each end, each unit's rhigh gate feed and 400 fF decoupling beside it; the 20 Cf and 10 Cp MIMs in common centroid inside a ring of dummies on vss with a vss grid on TopMetal1 between them and a vss line between the plate-node lines and pre in each gap, and Cx. pre and x run on metal2 under vss along the bottom edge |
+| feedback units (top) | the 30 Rf and Rp units as rows, the high-gain unit next to the centre and Rp every third row, symmetric, with a dummy row at each end, each unit's rhigh gate feed and 400 fF decoupling beside it, a vss line between the pre line and the gate lines; the 20 Cf and 10 Cp MIMs in common centroid inside a ring of dummies on vss with a vss grid on TopMetal1 between them and a vss line between the plate-node lines and pre in each gap, and Cx. pre and x run on metal2 under vss along the bottom edge |
 | well decoupling (right) | six 63.5 um MIMs from vwell to vdd |
 
-The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, the effective high-gain feedback capacitance Im(-I/v(pre))/w at 300 kHz and 1 MHz for a current into in, and vhold over pre at 1 MHz. The high-gain slice's ends cross the channel between the switch strip and the units on metal2 under vss. On the extracted core (`signoff sim signoff/core.toml core_charge --corner typical,slow,fast`), the decay rows are met at every corner, and the feedback capacitance is 19.7 to 19.9 fF above the schematic's at 300 kHz and 15.6 to 16.4 fF at 1 MHz, against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
+The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, the effective high-gain feedback capacitance Im(-I/v(pre))/w at 300 kHz and 1 MHz for a current into in, and vhold over pre at 1 MHz. The high-gain slice's ends cross the channel between the switch strip and the units on metal2 under vss. On the extracted core (`signoff sim signoff/core.toml core_charge --corner typical,slow,fast`), the decay rows are met at every corner, and the feedback capacitance is 17.6 to 17.7 fF above the schematic's at 300 kHz and 14.2 to 14.7 fF at 1 MHz, against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
 ## Use
 
