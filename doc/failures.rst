@@ -175,7 +175,7 @@ slow     222.59 fF        220.37 fF        17.58 and 14.24 fF     0.052%
 fast     183.87 fF        182.83 fF        17.69 and 14.73 fF     0.064%
 =======  ===============  ===============  =====================  =====================
 
-The rows stay open, 13.6 to 13.7 fF over the budget at 300 kHz and 10.2 to 10.7 fF at 1 MHz. At typical the excess is 5.5 and 2.4 fF into the unused units' open ends (fb across the Rf switches 3.6 and 1.7 fF), 2.5 and 2.5 fF into vhold and the held plates' nodes, 3.4 and 3.2 fF from in to the pre side, 5.3 and 5.7 fF on comp, and about 1.0 and 0.8 fF of smaller couplings (scratch copy, on the kept layout). The schematic is unchanged. The false charge of a change to high gain is 47.3 fC on the extraction against 1.73 fC on the schematic, before and after these changes (gain_toggle, typical), so the extraction misses that row by itself, and the change to low gain gives 13.4 fC against 7.1 fC.
+The rows stay open, 13.6 to 13.7 fF over the budget at 300 kHz and 10.2 to 10.7 fF at 1 MHz. At typical the excess is 5.5 and 2.4 fF into the unused units' open ends (fb across the Rf switches 3.6 and 1.7 fF), 2.5 and 2.5 fF into vhold and the held plates' nodes, 3.4 and 3.2 fF from in to the pre side, 5.3 and 5.7 fF on comp, and about 1.0 and 0.8 fF of smaller couplings (scratch copy, on the kept layout). The schematic is unchanged. The false charge of a change to high gain is 47.3 fC on the extraction against 1.73 fC on the schematic, before and after these changes (gain_toggle, typical), so the extraction misses that row by itself, and the change to low gain gives 13.4 fC against 7.1 fC. In scratch copies of that run the change to high gain gives 4.1 fC with every coupling of the gain-control nets set to zero, and 1.9 fC with every coupling set to zero, so most of it comes from the control lines. hold_en_b and hold_en, which swing opposite ways, couple 21.9 and 6.9 fF into vhold.
 
 Guard-ring tap that joined the gate
 -----------------------------------
