@@ -73,15 +73,26 @@ XM8 out vbp_ref vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=21p ad=15.2p ps=44.2u pd
 * high-gain compensation, trades phase margin at 10 pF against rise time at 30 pF
 XC7 drive vss cap_cmim w=8u l=8u
 * low-gain compensation
-XC6 drive comp cap_cmim w=56u l=56u
-* on resistance small against 4.7 pF
-XM9 comp comp_en_b vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* comp on the top plate and vss on the bottom, so the tracks under the 56 um mim land on vss
+* and not on a plate that high gain leaves open
+XC6 comp vss cap_cmim w=56u l=56u
+* switch on the drive side, so in high gain drive sees only its junctions. drive rests at 1.6 to
+* 2.5 V and falls to 0.66 V at full scale, which opens an nmos alone at the top and a pmos alone
+* at the bottom. together near 400 ohm at rest, as the pmos to vdd was. drive on the inner strips
+XM9 drive comp_en comp vss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.02p ad=2.28p ps=14.68u pd=1.52u
+XM12 drive comp_en_b comp vdd sg13_hv_pmos w=12u l=0.4u ng=4 as=4.02p ad=2.28p ps=14.68u pd=1.52u
+* nmos gate
+XM10 comp_en comp_en_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM11 comp_en comp_en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * comp hold
-* keeps comp at vdd while the switch is open, so closing it kicks nothing. a tenth of a 4 to 8 nA
-* reference gives some 20 Mohm and 1 fF at rest, so 4.7 pF stays off drive in high gain
+* keeps comp at drive's level while the switch is open, so closing it kicks nothing. XMH4 sets
+* hold_gate one diode above drive at 1 to 1.6 nA, so XMH5 carries no dc and gives 21 to 27 Mohm.
+* a large step of drive saturates XMH5, which then passes only that current
 XMH1 hold_bias vbn vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMH2 hold_bias hold_bias vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u
-XMH3 comp hold_bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMH3 hold_gate hold_bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMH4 hold_gate hold_gate drive vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMH5 comp hold_gate drive vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 
 .ends preamp_amp
 

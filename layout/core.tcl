@@ -355,11 +355,14 @@ proc draw_amp {} {
     track vss 170 0 $width 2.0
     track vdd 172.4 0 $width 2.0
     set y 174.4
-    foreach net {casc1 fold drive load out comp comp_en_b hold_bias vbn nbias_top
-            vbp_ref vcp vbp casc_ref vcp1 vbc ibias in} {
+    # comp two tracks clear of drive and out, because in high gain whatever
+    # couples into comp is no longer held off drive by the open switch alone
+    foreach net {casc1 fold drive load out comp_en_b hold_bias comp vbn nbias_top
+            vbp_ref vcp vbp casc_ref vcp1 vbc ibias in comp_en hold_gate} {
         switch $net {
             in { track $net $y 0 62 }
             out { track $net $y 200 $width }
+            comp_en - hold_gate { track $net $y 150 $width }
             default { track $net $y 0 $width }
         }
         set y [expr {$y + 0.8}]
@@ -384,7 +387,7 @@ proc draw_amp {} {
     amp_mim xc11 57.7 147.4 67 vbc vss
     amp_mim xc7 8 216.3 67 drive vss
     amp_mim xc12 57.7 5 131 vbc vss
-    amp_mim xc6 56 73.9 131 drive comp
+    amp_mim xc6 56 73.9 131 comp vss
 
     # bias resistors
     set x 6
@@ -432,9 +435,9 @@ proc draw_amp {} {
     foreach {inst w l nets} {
         xmb2 4 2 {vbp_ref vbp_ref vdd}
         xmb4 10 0.5 {vcp1 vcp1 casc_ref}
-        xm9 10 0.4 {comp comp_en_b vdd}
+        xm10 2 0.4 {comp_en comp_en_b vdd}
         xmh2 3 2 {hold_bias hold_bias vdd}
-        xmh3 0.3 2 {comp hold_bias vdd}
+        xmh3 0.3 2 {hold_gate hold_bias vdd}
     } {
         amp_single $inst sg13_hv_pmos $x 78 $w $l $nets
         set x [expr {$x + $l + 3}]
@@ -444,6 +447,49 @@ proc draw_amp {} {
     amp_single xmh1 sg13_hv_nmos 140 95 0.3 100 {hold_bias vbn vss}
     tie hvpsubdiffcont 139 93.4 242 94
     amp_tap vss 200 93.7 3
+
+    # switch gate inverter
+    tie hvpsubdiffcont 181 60.4 200.4 61
+    amp_tap vss 200 60.7 0
+    amp_single xm11 sg13_hv_nmos 183 62 1 0.45 {comp_en comp_en_b vss}
+
+    # compensation switch, nmos and pmos side by side with their drive and
+    # comp strips joined in metal3. drive rises on xc7's own drop, and every
+    # other drop keeps 2 um or more from it, so the switch adds no wire beside drive
+    set n [mos xm9 sg13_hv_nmos 205 56 3 0.45 4 guard 1]
+    set p [mos xm12 sg13_hv_pmos 215 56 3 0.4 4 guard 1]
+    lassign [dict get $n S] nx1 nx2 drive_y
+    lassign [dict get $n D] nx1 nx2 comp_y
+    lassign [dict get $p S] px1 px2
+    wire metal3 $nx2 $drive_y $px1 $drive_y 0.4
+    wire metal3 $nx2 $comp_y $px1 $comp_y 0.4
+    drop drive 214.3 $drive_y
+    drop comp 205.6 $comp_y
+    lassign [dict get $n B] bx bx2 by
+    amp_jog vss $bx $by [list 207.7]
+    lassign [dict get $p B] bx bx2 by
+    amp_jog vdd $bx $by [list 219.05]
+    lassign [dict get $n G] gx gx2 gy
+    amp_jog comp_en $gx $gy [list $gx]
+    lassign [dict get $p G] gx gx2 gy
+    amp_jog comp_en_b $gx $gy [list 219.75]
+
+    # comp hold under the switch, joined to its strips by short risers.
+    # xmh4 is drawn with drive on its left terminal, next to xmh5's
+    set h5 [mos xmh5 sg13_hv_nmos 209.5 50 0.3 2 1 guard 0]
+    lassign [dict get $h5 D] cx cx2 hy
+    lassign [dict get $h5 S] sx
+    lassign [dict get $h5 G] g5x g5x2 g5y
+    set h4 [mos xmh4 sg13_hv_nmos [expr {$sx + 1.2}] 50 0.3 2 1 guard 0]
+    lassign [dict get $h4 D] dx
+    lassign [dict get $h4 S] hx
+    lassign [dict get $h4 G] g4x g4x2 g4y
+    wire metal3 $sx $hy $dx $hy 0.3
+    riser drive [expr {($sx + $dx) / 2.0}] $hy $drive_y
+    riser comp $cx $hy $comp_y
+    wire metal3 $hx $hy $hx $g4y 0.3
+    wire metal3 $g5x $g4y 223 $g4y 0.3
+    drop hold_gate 223 $g4y
 }
 # slice switches and gain logic: nmos row, channel, pmos row
 proc draw_switches {} {

@@ -78,7 +78,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 | rf_unit | feedback resistor unit, five 0.3 x 9.4 um sg13_hv PMOS segments in triode, its gate fed through its own 1 Mohm rhigh strip and decoupled by 400 fF |
 | bias | constant-gm generator with an rppd resistor and a start-up circuit, three cascoded 10 uA reference outputs |
 | fbbias | every mirror fed through a 1 Mohm, 10 pF reference filter, vwell (buffered in level for the units' wells), vhold (filtered in level for unused Cf plates), vgf from four diode-connected replica units through a 17 uA buffer, vgp from a second buffer whose feedback resistor carries a 4-bit current DAC, and loop-break ports for the four buffers |
-| preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately (the high-gain slice's Cf 1.9% short), the fold cascode gate and the reference copies filtered, compensation switched make-before-break with its open plate held at vdd by a nA mirror, 36 pF from vwell to vdd |
+| preamp | 2400/0.5 PMOS input with a PMOS cascode, NMOS folding, PMOS cascode load and a PMOS follower, 20 feedback slices whose Rf and Cf switch separately (the high-gain slice's Cf 1.9% short), the fold cascode gate and the reference copies filtered, low-gain compensation from a 4.7 pF MIM on vss, switched make-before-break on the drive side by an NMOS and PMOS pair, its open plate held at the level of drive through about 25 MOhm, 36 pF from vwell to vdd |
 | pzc | ten units as Rp, ten 200 fF MIM units as Cp, Cx at x |
 | shaper | reference filter on the fold sink, tapped Rs and Ri with the peaking-time switches on the summing-node side, PMOS-input folded cascode and follower, Ri in parallel with Ci, baseline current from an rppd resistor |
 | core | preamp and pzc, the drawn cell, with fb (the feedback network) as its own port beside pre |
