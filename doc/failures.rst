@@ -128,3 +128,10 @@ Guard-ring tap that joined the gate
 -----------------------------------
 
 A via stack on the middle of the bottom side of a generated MOS guard ring shorted the ring to the gate in the sign-off's extraction, which reads a flattened GDS, while Magic's hierarchical extraction of the same layout was correct. The layout script now taps each ring on its left side, level with the channel.
+
+Low-gain compensation switch on the drive side
+----------------------------------------------
+
+The first cut of the switch was one NMOS of 12/0.45 from drive to comp, gated through a local inverter. drive rests at 2.48 V at fast, where that NMOS has about 1 kOhm, so the zero of the 4.7 pF rose into the low-gain loop's band. At fast and Cdet 10 pF the low-gain crossover went to 125 MHz with 24 degrees of phase margin and a fold pole only 1.9 times the crossover. Opening it also left its gate's fall on drive, and the false charge of a change to high gain at idle rose from 1.75 to 2.13 fC (``signoff sim signoff/afe.toml loop`` and ``gain_toggle``, schematic). A PMOS of the same size in parallel, gated directly by comp_en_b, keeps the pair near 400 Ohm from 0.66 V to 2.5 V and opens with charge of the opposite sign. It gave 56.4 degrees at slow and 10 pF, a fold pole at least 5.4 times the crossover, and 1.44 fC. Gating the PMOS from a second inverter, so that it opened last, gave 1.50 fC.
+
+In the first layout of the switch each device dropped drive, comp and the hold gate to the bus on its own metal4 line, and those lines ran side by side for about 114 um. The extraction put 18.1 fF between drive and comp and 10.1 fF between drive and the hold gate, which a 4.7 pF plate and a 25 MOhm hold turn into load on drive. The NMOS and PMOS are now joined in metal3 beside each other, drive rises on the drop of the 8 um compensation MIM, the hold devices reach the switch through short risers, and every other new line keeps at least 2 um from drive's. The extraction now has 3.8 fF from drive to comp and 0.7 fF to the hold gate (``signoff extract signoff/core.toml core``).

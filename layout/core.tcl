@@ -355,8 +355,8 @@ proc draw_amp {} {
     track vss 170 0 $width 2.0
     track vdd 172.4 0 $width 2.0
     set y 174.4
-    # comp two tracks clear of drive and out, because in high gain whatever
-    # couples into comp is no longer held off drive by the open switch alone
+    # comp kept away from drive's track, because comp sits on 4.7 pF and any
+    # coupling between them loads drive in high gain
     foreach net {casc1 fold drive load out comp_en_b hold_bias comp vbn nbias_top
             vbp_ref vcp vbp casc_ref vcp1 vbc ibias in comp_en hold_gate} {
         switch $net {
