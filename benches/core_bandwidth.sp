@@ -2,8 +2,6 @@
 .include ../cells/bias.spice
 .include ../cells/fbbias.spice
 
-* KLU loses the extracted core's operating point, as in the charge bench
-.option sparse
 
 .param gain=1 cdet=30p pzc_code=8 peak_code=1
 
