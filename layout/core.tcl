@@ -502,7 +502,7 @@ proc draw_amp {} {
 }
 # slice switches and gain logic: nmos row, channel, pmos row
 proc draw_switches {} {
-    global tracks jogs
+    global tracks jogs switch_rows
 
     set pitch 11.0
     set logic_x [expr {20 * $pitch + 1}]
@@ -518,14 +518,19 @@ proc draw_switches {} {
 
     # channel rows, n gates below the p gates. vss runs between fb and vhold,
     # whose movement the nineteen held plates would carry into in
-    set rows {slice_en hold_en fb vss vhold local_a local_b vdd slice_en_b hold_en_b
-        low_gain nor1 comp_en_b comp_en nand1 nor2 high_gain}
+    set rows {slice_en hold_en fb vss vhold local_a local_b vdd low_gain nor1 comp_en_b
+        comp_en nand1 nor2 high_gain}
     set row_y [dict create]
     set y 4.5
     foreach row $rows {
         dict set row_y $row $y
         set y [expr {$y + 0.9}]
     }
+    # the p gates' lines above the pmos row, so that their drops leave the row upwards as
+    # the n gates' drops do, and run beside no drop of a unit's end
+    dict set row_y slice_en_b 27.55
+    dict set row_y hold_en_b 28.2
+    set switch_rows $row_y
     foreach net {slice_en hold_en vss vhold vdd slice_en_b hold_en_b} {
         track $net [dict get $row_y $net] -4 [expr {$right + 3}]
     }
@@ -1053,8 +1058,9 @@ set switch_top [expr {$switch_y + 31.5}]
 place preamp_amp $amp_box $amp_x 0
 
 # channel a: amplifier to switches
+# vdd between pre and comp_en_b, whose 3.3 V edge at a gain change would otherwise reach pre
 track pre 193.0 10.5 [expr {$amp_x + 260}]
-track comp_en_b 193.9 [expr {$amp_x + 20}] [expr {$switch_x + 275}]
+track comp_en_b 194.8 [expr {$amp_x + 20}] [expr {$switch_x + 275}]
 track vss 195.7 [expr {$amp_x + 3}] [expr {$switch_x - 3.8}]
 place fb_switches $switch_box $switch_x $switch_y
 
@@ -1138,28 +1144,28 @@ via via3 5.5 195.7
 via via3 9.5 195.7
 riser pre [expr {$amp_x + 260}] $amp_top 193.0 0
 riser pre 10.5 193.0 $units_y
-riser comp_en_b [expr {$amp_x + 20}] $amp_top 193.9 0
-riser comp_en_b [expr {$switch_x + 274.8}] [expr {$switch_y + 15.3}] 193.9
-riser vss [expr {$switch_x - 3.8}] [expr {$switch_y + 7.2}] 195.7
+riser comp_en_b [expr {$amp_x + 20}] $amp_top 194.8 0
+riser comp_en_b [expr {$switch_x + 274.8}] [expr {$switch_y + [dict get $switch_rows comp_en_b]}] 194.8
+riser vss [expr {$switch_x - 3.8}] [expr {$switch_y + [dict get $switch_rows vss]}] 195.7
 riser vwell 4.5 $units_y $vwell_y
 
 # well decoupling beside the units, on vwell and vdd
 lassign [cap_column xcw 6 63.5 $cap_x [expr {$units_y + 10}] 3.0] top_x top_y bottom_x bottom_y
-track vdd 194.8 [expr {$amp_x + 12}] $bottom_x
-riser vdd [expr {$amp_x + 12}] $amp_top 194.8 0
-riser vdd [expr {$switch_x - 3.0}] [expr {$switch_y + 10.8}] 194.8
+track vdd 193.9 [expr {$amp_x + 12}] $bottom_x
+riser vdd [expr {$amp_x + 12}] $amp_top 193.9 0
+riser vdd [expr {$switch_x - 3.0}] [expr {$switch_y + [dict get $switch_rows vdd]}] 193.9
 riser vwell $top_x $top_y $vwell_y
-riser vdd $bottom_x $bottom_y 194.8
+riser vdd $bottom_x $bottom_y 193.9
 
 # ports
-port_pin vdd metal3 [expr {$amp_x + 30}] 194.8
+port_pin vdd metal3 [expr {$amp_x + 30}] 193.9
 port_pin vss metal3 [expr {$amp_x + 15}] 195.7
 port_pin ibias metal4 [expr {$amp_x + 16}] 191.8
 port_pin in metal4 7.5 [expr {$amp_top + 4}]
 port_pin pre metal3 [expr {$amp_x + 100}] 193.0
 port_pin fb metal3 [expr {$switch_x - 3.8}] [expr {$switch_y - 2.6}]
-port_pin vhold metal3 [expr {$switch_x - 3.8}] [expr {$switch_y + 8.1}]
-port_pin high_gain metal3 [expr {$switch_x + 274.8}] [expr {$switch_y + 18.9}]
+port_pin vhold metal3 [expr {$switch_x - 3.8}] [expr {$switch_y + [dict get $switch_rows vhold]}]
+port_pin high_gain metal3 [expr {$switch_x + 274.8}] [expr {$switch_y + [dict get $switch_rows high_gain]}]
 port_pin x metal4 12.0 [expr {$units_y + 1}]
 port_pin vwell metal3 20.0 $vwell_y
 port_pin vgf metal4 3.0 [expr {$units_y + 1}]
