@@ -40,7 +40,7 @@ rhg hg_source hg 1k
 
 * high-gain cf unit, measured on its own with both plates at 0 V
 vunit unit_top 0 dc 0 ac 1
-xunit unit_top unit_bottom cap_cmim w=11.5u l=11.28u
+xunit unit_top unit_bottom cap_cmim w=11.5u l=10.66u
 vunit_bottom unit_bottom 0 dc 0
 
 .control

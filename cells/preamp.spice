@@ -71,7 +71,8 @@ XM7 vss drive out out sg13_hv_pmos w=600u l=0.4u ng=60 as=119.8p ad=114p ps=63.9
 XM8 out vbp_ref vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=21p ad=15.2p ps=44.2u pd=3.04u
 
 * high-gain compensation, trades phase margin at 10 pF against rise time at 30 pF
-XC7 drive vss cap_cmim w=8u l=8u
+* 6.5 um and not 8 um, because the extraction's smaller high-gain cf left 22.2 ns of rise at slow
+XC7 drive vss cap_cmim w=6.5u l=6.5u
 * low-gain compensation
 * comp on the top plate and vss on the bottom, so the tracks under the 56 um mim land on vss
 * and not on a plate that high gain leaves open
@@ -126,8 +127,9 @@ XM29 hold_en_b hold_en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p 
 
 * feedback slices
 * slice 1 is the high-gain feedback, built like the others with its switches held closed
-* its cf is 1.9% short, for the high-gain loop's loss of charge gain (equal units gave 19.7)
-Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice cf_length=11.28u
+* its cf is 7.3% short, for the high-gain loop's loss of charge gain and the wiring that the
+* drawn core adds to the high-gain feedback, which together gave a ratio of 19.0 to 19.3 on the extraction
+Xslice1 in pre vwell vhold vgf vdd vss vss vdd vdd vss preamp_slice cf_length=10.66u
 Xslice2 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice3 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice
 Xslice4 in pre vwell vhold vgf slice_en slice_en_b hold_en hold_en_b vdd vss preamp_slice

@@ -394,7 +394,7 @@ proc draw_amp {} {
     amp_mim xc2 60 5 67 vbp vdd
     amp_mim xc3 60 76.2 67 vcp1 vdd
     amp_mim xc11 57.7 147.4 67 vbc vss
-    amp_mim xc7 8 216.3 67 drive vss
+    amp_mim xc7 6.5 216.3 67 drive vss
     amp_mim xc12 57.7 5 131 vbc vss
     amp_mim xc6 56 73.9 131 comp vss
 
@@ -528,8 +528,8 @@ proc draw_switches {} {
     }
     # the p gates' lines above the pmos row, so that their drops leave the row upwards as
     # the n gates' drops do, and run beside no drop of a unit's end
-    dict set row_y slice_en_b 27.55
-    dict set row_y hold_en_b 28.2
+    dict set row_y slice_en_b 27.8
+    dict set row_y hold_en_b 28.45
     set switch_rows $row_y
     foreach net {slice_en hold_en vss vhold vdd slice_en_b hold_en_b} {
         track $net [dict get $row_y $net] -4 [expr {$right + 3}]
@@ -949,7 +949,7 @@ proc draw_fb_units {} {
     foreach cell [lsort -real -index 3 $cells] {
         lassign $cell r c kind
         if {$kind eq "F" || $kind eq "."} {
-            dict set names "$r $c" [list cf$cf in cf_end$cf [expr {$cf == 1 ? 11.28 : 11.5}]]
+            dict set names "$r $c" [list cf$cf in cf_end$cf [expr {$cf == 1 ? 10.66 : 11.5}]]
             incr cf
         } elseif {$kind eq "P"} {
             dict set names "$r $c" [list cp$cp x pre 11.5]
