@@ -207,3 +207,8 @@ Low-gain compensation switch on the drive side
 The first cut of the switch was one NMOS of 12/0.45 from drive to comp, gated through a local inverter. drive rests at 2.48 V at fast, where that NMOS has about 1 kOhm, so the zero of the 4.7 pF rose into the low-gain loop's band. At fast and Cdet 10 pF the low-gain crossover went to 125 MHz with 24 degrees of phase margin and a fold pole only 1.9 times the crossover. Opening it also left its gate's fall on drive, and the false charge of a change to high gain at idle rose from 1.75 to 2.13 fC (``signoff sim signoff/afe.toml loop`` and ``gain_toggle``, schematic). A PMOS of the same size in parallel, gated directly by comp_en_b, keeps the pair near 400 Ohm from 0.66 V to 2.5 V and opens with charge of the opposite sign. It gave 56.4 degrees at slow and 10 pF, a fold pole at least 5.4 times the crossover, and 1.44 fC. Gating the PMOS from a second inverter, so that it opened last, gave 1.50 fC.
 
 In the first layout of the switch each device dropped drive, comp and the hold gate to the bus on its own metal4 line, and those lines ran side by side for about 114 um. The extraction put 18.1 fF between drive and comp and 10.1 fF between drive and the hold gate, which a 4.7 pF plate and a 25 MOhm hold turn into load on drive. The NMOS and PMOS are now joined in metal3 beside each other, drive rises on the drop of the 8 um compensation MIM, the hold devices reach the switch through short risers, and every other new line keeps at least 2 um from drive's. The extraction now has 3.8 fF from drive to comp and 0.7 fF to the hold gate (``signoff extract signoff/core.toml core``).
+
+High-gain Cf, rise time and phase margin on the extraction
+----------------------------------------------------------
+
+With the compensation switch on the drive side and the shields of the feedback coupling in place, the extracted gain ratio was 19.02 to 19.27 against 20 within 1% (pulse bench, extraction, the three corners). The high-gain slice's Cf was shortened from 11.28 to 10.78 um, which gave 19.71 to 19.95, and then to 10.66 um, which gives 19.88 to 20.12. The smaller Cf lowers the high-gain loop's feedback factor, and the extracted rise time of pre at 200 fC and 30 pF became 20.2, 21.2 and 22.2 ns at fast, typical and slow against 20 ns (headroom bench, extraction), with the high-gain phase margin at slow and 10 pF at 53.0 degrees. The high-gain compensation on drive was then cut from 8 to 6.5 um, which gives a rise time of 18.4 to 19.8 ns and a phase margin of 48.6 degrees at slow and 10 pF (loop bench, extraction). The locked 45 degrees hold, but the project's 55 degrees do not: the extracted high-gain loop crosses over higher than the schematic's (the core's bandwidth bench reads 26.5 MHz on the extraction against 20.1 MHz on the schematic at typical), so the same compensation leaves less phase. A zero in series with the high-gain compensation would lift the margin at 10 pF without slowing the rise at 30 pF, and is not drawn yet.

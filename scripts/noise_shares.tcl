@@ -37,7 +37,7 @@ namespace eval noise {
         preamp_bias         pmos     {gate xpreamp_xamp_vbp_ref channel xpreamp_xamp_vbp_ref}
         preamp_bias         nmos     {gate xpreamp_xamp_vbn channel {xpreamp_xamp_vcp xpreamp_xamp_vcp1}}
         preamp_bias         pmos     {gate xpreamp_xamp_vcp1 channel xpreamp_xamp_casc_ref}
-        compensation        mos      {channel {xpreamp_xamp_comp xpreamp_xamp_hold_bias}}
+        compensation        mos      {channel {xpreamp_xamp_comp xpreamp_xamp_hold_bias xpreamp_xamp_hold_gate}}
         gain_logic          mos      {gate {high_gain xpreamp_xfeedback_* xpreamp_comp_en_b}}
         bias_filters        resistor {end {xpreamp_xamp_vbn xpreamp_xamp_vbn_filter xpreamp_xamp_vbp xpreamp_xamp_vbp_filter}}
         fold_cascode_filter resistor {end xpreamp_xamp_vbc}
