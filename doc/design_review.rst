@@ -96,7 +96,7 @@ The plan of the front end was reviewed against the specification before any circ
      - Gain ratio 19.04 at fast, 0.2% inside the locked window, with no room for the drawn core's coupling.
      - high
      - 36 pF on vwell removes the coupling from pre into in through the well buffer. The high-gain slice's Cf is drawn 1.9% short for the high-gain loop's loss of charge gain.
-     - Row gain_ratio_centre: 19.88 to 20.00 at the three corners and 19.88 to 20.00 at the crossings (bench runs and ``make crossings``). On the drawn core the high-gain feedback capacitance is 17 to 18.5 fF above the schematic's, open (rows extra_feedback_capacitance_* of ``signoff/core.toml``, see P1).
+     - Row gain_ratio_centre: 19.88 to 20.00 at the three corners and 19.88 to 20.00 at the crossings (bench runs and ``make crossings``). On the extracted core the ratio is 19.87 to 20.11 with the high-gain Cf shortened to 10.66 um (see D2).
    * - C4
      - The low-gain compensation plate floated in high gain, so a change to low gain at idle gave 400 to 830 fC.
      - medium
@@ -135,8 +135,8 @@ The plan of the front end was reviewed against the specification before any circ
    * - P1
      - The coupling budget left out fb and the active slice's switch nodes.
      - medium
-     - Every net joined to pre counts, judged from the extracted charge gain.
-     - Rows extra_feedback_capacitance_typical, _slow and _fast in ``signoff/core.toml``, on the extracted core, each bounded at the schematic's figure plus 4 fF: 17.1, 18.1 and 18.5 fF above it (``signoff run signoff/core.toml`` on a clean clone of 178421b), open. The cause found so far and the four changes that took it from 42 fF are in ``doc/failures.rst``.
+     - Every net joined to pre counts, judged from the extracted feedback capacitance.
+     - Rows feedback_capacitance_* of ``signoff/core.toml`` (D1 to D3): 12.4 to 12.5 fF above the schematic at 300 kHz and 8.6 to 9.0 fF at 1 MHz against 4 fF, open.
    * - P2
      - vhold mismatch and leakage give gain-change charge beyond the row.
      - high
@@ -197,26 +197,46 @@ At fast the leakage through the one high-gain unit holds pre 49 mV below in, and
 Review of the drawn core
 ------------------------
 
-The drawn core of commit 516cc64 was reviewed from its layout script, its extraction and AC runs at typical. Findings D1 to D3 concern the feedback capacitance that the wiring adds, and each is judged by the rows feedback_capacitance_* of ``signoff/core.toml``, bounded at the schematic's effective feedback capacitance at the same frequency and corner plus 4 fF. Figures are from ``signoff sim signoff/core.toml core_charge --corner typical,slow,fast`` on the extraction, before and after the changes, and the changes are described in ``doc/failures.rst``.
+The drawn core of commit 516cc64 was reviewed from its layout script, its extraction and ac and transient runs at typical, which gave findings D1 to D5. The figures below are from ``signoff sim`` runs on commit 1dcf469, at the three corners unless a row says otherwise: ``core_charge`` and ``core_bandwidth`` of ``signoff/core.toml`` on the extraction and with ``--schematic``, and the front end's benches in ``signoff run signoff/afe.toml`` on the extraction. The changes and the steps between are in ``doc/failures.rst``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 30 35
+   :widths: 5 30 7 28 30
 
    * - id
      - failing case
+     - severity
      - fix
-     - run and outcome
+     - test or run, and result
    * - D1
      - The pre-side nets coupled 11.1 fF into the open ends of the 19 unused Rf units, whose charge reaches in over 0.1 to 0.5 us.
-     - vss between fb and the unit ends where they cross, pre and x on metal2 under vss at the bottom edge of the units, the high-gain slice's ends on metal2 under vss in the channel.
-     - The open ends add 6.1 fF at 300 kHz and 2.7 fF at 1 MHz (couplings zeroed in a scratch copy, typical), most of it fb across the Rf switches' own metal. Open.
+     - high
+     - vss between fb and the unit ends where they cross, pre, x and the high-gain slice's ends on metal2 under vss where the unit ends cross them, the unused ends under the rf_end1 and x lines on metal2 with vss over them.
+     - Rows feedback_capacitance_300k and _1meg at each corner (with D2). At typical on the layout before the compensation change, the open ends still added 5.5 fF at 300 kHz and 2.4 fF at 1 MHz, most of it fb across each unused Rf switch's own metal (couplings set to zero in a scratch copy). Open.
    * - D2
      - The step at 50 and 100 ns read about the 10 MHz value of the feedback capacitance.
-     - The bench takes Im(-I/v(pre))/w at 300 kHz and 1 MHz, and the rows judge each frequency at each corner.
-     - 30.7 to 30.9 fF above the schematic at 300 kHz and 24.3 to 25.4 fF at 1 MHz before, 19.7 to 19.9 and 15.6 to 16.4 fF after. Open.
+     - high
+     - The bench takes Im(-I/v(pre))/w at 300 kHz and 1 MHz, and the rows judge each frequency at each corner against the schematic plus 4 fF. The high-gain Cf is 10.66 um long, so that the extracted gain ratio is centred.
+     - 30.7 to 30.9 fF above the schematic at 300 kHz and 24.3 to 25.4 fF at 1 MHz on the layout of 516cc64, 12.4 to 12.5 fF and 8.6 to 9.0 fF now. Open. Pulse bench on the extraction: gain ratio 19.87 to 20.11, high gain 1.87 mV/fC at typical (rows function_ratio, gain_ratio_centre and function_gain met).
    * - D3
      - vhold moved 0.22 to 0.27% of pre, about 10 fF of feedback through the held plates.
-     - vss between the plate-node lines and pre in the MIM array and over the upper fb line, and 35 pF in vhold's filter in place of 10 pF.
-     - vhold moves 0.054 to 0.067% of pre, 2.5 fF of feedback at typical. Input capacitance 10.9 pF against 10.2 pF, ENC 0.1973 fC against 0.1959 fC (noise_shares and noise benches, typical, schematic). Open with D1 and D2.
+     - high
+     - vss between the plate-node lines and pre in the MIM array and over the upper fb line, and 35 pF in vhold's filter in place of 10 pF, about 40 pF with the plates.
+     - vhold moves 0.058 to 0.070% of pre at 1 MHz on the extraction, against under 0.001% on the schematic. The larger vhold holds the plates more firmly on in: input capacitance 10.09 pF at typical on the extraction (row input_capacitance, open).
+   * - D4
+     - The tracks under the low-gain compensation MIM loaded drive through its open plate, which halved the high-gain bandwidth.
+     - high
+     - The switch is on the drive side (an NMOS and a PMOS in parallel), the MIM hangs from comp to vss, and comp is held at drive's level through some 25 Mohm. The high-gain compensation on drive is 6.5 um.
+     - Row bandwidth_high at each corner, at least 0.9 of the schematic's: 25.0 to 26.6 MHz on the extraction against 18.4 to 21.0 MHz on the schematic (11.9 MHz against 21.9 MHz before). Row rise_time on the extraction: 18.4 to 19.8 ns against 20. Phase margin 48.6 degrees at slow and 10 pF against the locked 45 (met) and the schematic's 55 (row preamp_margin, open).
+   * - D5
+     - The extraction found no operating point under KLU and ran at Sparse's cost, so no row of the front end was judged on it.
+     - high
+     - ``scripts/merge_extraction.tcl`` merges the parallel fingers of each MOS and the series strips of each resistor of the tool's extraction, and both configurations simulate that netlist through the ``extracted`` key.
+     - Every bench of ``signoff/afe.toml`` and ``signoff/core.toml`` runs on the extraction under KLU at the three corners, the noise benches under Sparse. The core's bench takes 36 s for the three corners against 192 s before. The CI time is in the README.
 
+The extraction also showed a fault that the review did not name: a change to high gain at idle gave 47.3 fC against 1.73 fC on the schematic, because the switch strip's control lines coupled unequally into the unused units' open ends, the plate nodes and vhold. Three layout changes brought it to 9.9 fC at typical (gain_toggle bench, extraction), and the row gain_change_to_high stays open (``doc/failures.rst``).
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` on commit 1dcf469 ran the pulse, loop, start-up, linearity, headroom and buffer benches on the extraction at fast transistors with 3.0 V and 70 C, at slow transistors with fast passives, and at fast transistors with slow passives. Every row held except two that are open at the corners too: the fold cascode is 119 mV into triode at full scale with slow transistors and fast passives (fold_margin_crossing, -120 mV on the schematic), and the high-gain phase margin at 10 pF is 51.7 degrees there (preamp_margin, 55). The gain ratio is 19.87 to 20.09, the INL at most 0.15%, the rise time at most 19.1 ns, the open-loop gain at least 90.6 dB, the buffers' margins at least 65.9 degrees and the start-up at most 0.15 us.

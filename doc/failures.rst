@@ -212,3 +212,14 @@ High-gain Cf, rise time and phase margin on the extraction
 ----------------------------------------------------------
 
 With the compensation switch on the drive side and the shields of the feedback coupling in place, the extracted gain ratio was 19.02 to 19.27 against 20 within 1% (pulse bench, extraction, the three corners). The high-gain slice's Cf was shortened from 11.28 to 10.78 um, which gave 19.71 to 19.95, and then to 10.66 um, which gives 19.88 to 20.12. The smaller Cf lowers the high-gain loop's feedback factor, and the extracted rise time of pre at 200 fC and 30 pF became 20.2, 21.2 and 22.2 ns at fast, typical and slow against 20 ns (headroom bench, extraction), with the high-gain phase margin at slow and 10 pF at 53.0 degrees. The high-gain compensation on drive was then cut from 8 to 6.5 um, which gives a rise time of 18.4 to 19.8 ns and a phase margin of 48.6 degrees at slow and 10 pF (loop bench, extraction). The locked 45 degrees hold, but the project's 55 degrees do not: the extracted high-gain loop crosses over higher than the schematic's (the core's bandwidth bench reads 26.5 MHz on the extraction against 20.1 MHz on the schematic at typical), so the same compensation leaves less phase. A zero in series with the high-gain compensation would lift the margin at 10 pF without slowing the rise at 30 pF, and is not drawn yet.
+
+False charge of a gain change on the extraction, three attempts
+----------------------------------------------------------------
+
+On the extraction a change to high gain at idle gave 47.3 fC against 1.73 fC on the schematic (gain_toggle, typical), and settled only after 1.5 us, while the change to low gain gave 13.4 fC. In scratch copies of the extraction the charge fell to 19.2 fC with the couplings of slice_en, slice_en_b, hold_en and hold_en_b into the unused units' open ends set to zero, to 33.5 fC with those of comp_en_b set to zero, to 4.3 fC with every coupling of the gain logic's nets set to zero, and to 1.9 fC with every coupling set to zero. The pairs of control lines swing opposite ways, so only the difference of their couplings counts: slice_en_b coupled 25.1 fF into the open ends and 41.8 fF into the plate nodes against 6.8 and 8.7 fF from slice_en, because the p gates' lines ran below the pmos row, 11 um from it, and every p gate's drop ran down beside the drops of the slice's own unit end and plate node, which reach in through 2.5 Mohm and the Cf plate. comp_en_b ran beside pre for 240 um in the channel below the switch strip (19.8 fF, 27 fF after the compensation switch moved to the drive side, where the gain change went from 47.3 to 34.0 fC). Three changes were made, each judged by the same bench on the extraction at typical:
+
+* the p gates' lines moved up next to the pmos row, above the gain logic's lines: 34.0 to 14.1 fC;
+* vdd between pre and comp_en_b in the channel (comp_en_b into pre from 27.2 to 7.5 fF): 14.1 fC, and 10.3 fC going to low gain;
+* the p gates' lines taken above the pmos row, so that their drops leave it upwards as the n gates' drops do: 9.6 fC.
+
+The shortened high-gain Cf gives 9.9 fC at typical, 10.4 fC at slow and 8.7 fC at fast (the same bench at every corner). The row stays open. The n side now dominates: slice_en couples 6.8 fF into the open ends and 8.7 fF into the plate nodes against 1.8 and 3.8 fF from slice_en_b, and hold_en 7.0 fF into vhold against 0.8 fF, because the n drain drops cross the n gates' lines on their way up to the channel. Even with every coupling of the gain logic set to zero the extraction gives 4.3 fC, so balanced control lines alone would not meet 2 fC.
