@@ -211,7 +211,7 @@ In the first layout of the switch each device dropped drive, comp and the hold g
 High-gain Cf, rise time and phase margin on the extraction
 ----------------------------------------------------------
 
-With the compensation switch on the drive side and the shields of the feedback coupling in place, the extracted gain ratio was 19.02 to 19.27 against 20 within 1% (pulse bench, extraction, the three corners). The high-gain slice's Cf was shortened from 11.28 to 10.78 um, which gave 19.71 to 19.95, and then to 10.66 um, which gives 19.88 to 20.12. The smaller Cf lowers the high-gain loop's feedback factor, and the extracted rise time of pre at 200 fC and 30 pF became 20.2, 21.2 and 22.2 ns at fast, typical and slow against 20 ns (headroom bench, extraction), with the high-gain phase margin at slow and 10 pF at 53.0 degrees. The high-gain compensation on drive was then cut from 8 to 6.5 um, which gives a rise time of 18.4 to 19.8 ns and a phase margin of 48.6 degrees at slow and 10 pF (loop bench, extraction). The locked 45 degrees hold, but the project's 55 degrees do not: the extracted high-gain loop crosses over higher than the schematic's (the core's bandwidth bench reads 26.5 MHz on the extraction against 20.1 MHz on the schematic at typical), so the same compensation leaves less phase. A zero in series with the high-gain compensation would lift the margin at 10 pF without slowing the rise at 30 pF, and is not drawn yet.
+With the compensation switch on the drive side and the shields of the feedback coupling in place, the extracted gain ratio was 19.02 to 19.27 against 20 within 1% (pulse bench, extraction, the three corners). The high-gain slice's Cf was shortened from 11.28 to 10.78 um, which gave 19.71 to 19.95, and then to 10.66 um, which gives 19.88 to 20.12. The smaller Cf lowers the high-gain loop's feedback factor, and the extracted rise time of pre at 200 fC and 30 pF became 20.2, 21.2 and 22.2 ns at fast, typical and slow against 20 ns (headroom bench, extraction), with the high-gain phase margin at slow and 10 pF at 53.0 degrees. The high-gain compensation on drive was then cut from 8 to 6.5 um, which gives a rise time of 18.4 to 19.8 ns and a phase margin of 48.6 degrees at slow and 10 pF (loop bench, extraction). The locked 45 degrees hold, but the project's 55 degrees do not: the extracted high-gain loop crosses over higher than the schematic's (the core's bandwidth bench reads 26.5 MHz on the extraction against 20.1 MHz on the schematic at typical), so the same compensation leaves less phase. A third attempt put a resistor in series with the high-gain compensation, for a zero that would lift the margin at 10 pF without slowing the rise at 30 pF (an ideal resistor in a scratch copy of the extraction, slow, loop and headroom benches): with the 6.5 um MIM, 8 and 20 kohm gave 49.5 and 50.5 degrees with 20.1 and 20.6 ns of rise, and with the 8 um MIM, 3 and 8 kohm gave 53.8 and 54.9 degrees with 22.5 and 22.8 ns. No setting met both, because the margin at 10 pF is set by the non-dominant poles of the fold node, the input drain and the follower, which the compensation does not move. The row preamp_margin stays open at 48.6 degrees, with the locked 45 degrees met.
 
 False charge of a gain change on the extraction, three attempts
 ----------------------------------------------------------------
