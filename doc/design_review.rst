@@ -41,7 +41,7 @@ The plan of the front end was reviewed against the specification before any circ
      - The plan's undershoot per PZC error was ten times too large, so one trim step was inside the simulator's tolerance.
      - medium
      - LSB of 1% of Rp, range -8% to +7%, a train spaced 4 us or more, sign from out averaged 2.5 to 3.5 us after each pulse.
-     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second was a listed miss. On the first cut of the 0.5 us network both returned two codes, on a later one Rp 2% high returned one, and on the final circuit both return two again (P5). The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
+     - Trim bench at typical: the tail moves 113 uV a step (-44 uV at code 8, +70 uV at code 7) with reltol 1e-4 (CI run). Search tests on a made-up tail in both directions pass (``tests/trim.test``). On netlist copies with Rp 2% low and 2% high (``tests/trim_offset.test``) the search returns two codes higher and one code lower than on the nominal netlist, so the second was a listed miss. On the first cut of the 0.5 us network both returned two codes, on a later one Rp 2% high returned one, on the circuit of 0da57cf both returned two again, and on the present one Rp 2% low returns one (P5). The trim bench takes 586 s at typical in CI, and the whole CI run 19 minutes.
    * - DR7
      - Each unit couples half its gate capacitance into the shared gate line, and one unit on vgf in high gain against twenty in low gain would bootstrap differently.
      - medium
@@ -156,7 +156,7 @@ The plan of the front end was reviewed against the specification before any circ
      - At RfCf = 0.5 us one trim code moves the tail by only a few uV.
      - low
      - Resolution test (``make trim-resolution``); the pulse's own CR-RC tail is taken out before the sign is read.
-     - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returns two codes for Rp 2% low and, on the final circuit, two codes for Rp 2% high, so that test is no longer a listed miss (CI run). On the circuit before the open-loop gain and noise changes it returned one code for Rp 2% high.
+     - At 2.5 to 3.5 us one code moves the tail 12.4 to 13.3 uV at typical and 5.9 to 6.5 uV at fast, against 0.1 to 0.5 uV of simulator scatter, so the window, the 3-step train and reltol 1e-4 were kept (run of 2026-12-23 on the first cut of the new feedback network). The code found moves with the window (4.1 to 8.4 at typical between 1.5 and 3.0 us), so the tail holds a slower part that is not explained yet. ``tests/trim_offset.test`` returned two codes each way on the circuit of commit 0da57cf. With the high-gain Cf shortened for the drawn core, the smaller high-gain compensation and the larger vhold capacitance it returns two codes for Rp 2% high and one for Rp 2% low, which is a listed miss (CI run of aa9f7b3). On the circuit before the open-loop gain and noise changes it returned one code for Rp 2% high.
 
 Gain change record
 ------------------

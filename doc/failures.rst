@@ -110,7 +110,7 @@ Every case of the gain change after a full-scale pulse failed with an unknown ve
 Operating point of the extracted core
 -------------------------------------
 
-With the KLU solver every gmin and source stepping schedule failed on the extracted core, and the transient operating point that followed settled with in near 0.8 V and pre at 3.2 V, so the first pulse run on the extraction read a high-gain charge gain 25% low. The same netlist converged at once with the core's MIM devices taken out, and with every device in place under the default Sparse solver, where it reached the schematic's levels within 1 mV (core alone with its references held by sources, typical). The core's own bench now selects Sparse. The front end's benches still run the schematic core, and each will need the same choice before the layout key is set.
+With the KLU solver every gmin and source stepping schedule failed on the extracted core, and the transient operating point that followed settled with in near 0.8 V and pre at 3.2 V, so the first pulse run on the extraction read a high-gain charge gain 25% low. The same netlist converged at once with the core's MIM devices taken out, and with every device in place under the default Sparse solver, where it reached the schematic's levels within 1 mV (core alone with its references held by sources, typical). The core's own bench selected Sparse for a time. The cause was found later and every bench now runs the extraction under KLU (see "Operating point of the extraction under KLU").
 
 Feedback capacitance of the drawn core
 --------------------------------------
@@ -194,7 +194,7 @@ The front end with the extracted core found no operating point under KLU at any 
 * a relative pivot tolerance (``pivrel``) of 0.01 found the point at the three corners, but 0.003 and 0.03 did not, so that was luck and not a fix;
 * nodesets on the core's eight port levels taken from a Sparse operating point of the same corner found it at typical and fast, not at slow.
 
-The extraction writes every finger of a MOS as a device of its own (240 for the input device, 88 for the fold sink, 794 MOS in all), each a PSP instance with its own internal nodes, where the schematic has one device with ng fingers. With the parallel fingers merged into one device each, as LVS merges them, KLU found the point at the three corners with no nodeset, in 15 to 26 s for an ``op`` and a 3 us transient. ``scripts/merge_extraction.tcl`` now writes that netlist from the tool's extraction, and both configurations simulate it through the ``extracted`` key, which the tool checks against the schematic. It also merges each chain of resistor strips into one resistor whose contact resistance counts every strip's contacts, which halves the cost of a transient (the 30 unit gate feeds were 1,200 strips), and shares the capacitance of the nodes inside a chain between its ends by their place along it. The effective high-gain feedback capacitance of the core's bench moves from 8.29 fF over the Cf unit on Magic's netlist (Sparse) to 8.56 fF with the fingers merged and 8.61 fF with the strips merged too (typical, the layout of commit 516cc64). The pulse bench on the extraction now takes 85 s for the three corners at once, and the core's bench 36 s.
+The extraction writes every finger of a MOS as a device of its own (240 for the input device, 88 for the fold sink, 794 MOS in all), each a PSP instance with its own internal nodes, where the schematic has one device with ng fingers. With the parallel fingers merged into one device each, as LVS merges them, KLU found the point at the three corners with no nodeset, in 15 to 26 s for an ``op`` and a 3 us transient. ``scripts/merge_extraction.tcl`` now writes that netlist from the tool's extraction, and both configurations simulate it through the ``extracted`` key, which the tool checks against the schematic. It also merges each chain of resistor strips into one resistor whose contact resistance counts every strip's contacts, which halves the cost of a transient (the 30 unit gate feeds were 1,200 strips), and shares the capacitance of the nodes inside a chain between its ends by their place along it. The effective high-gain feedback capacitance of the core's bench moves from 8.29 fF over the Cf unit on Magic's netlist (Sparse) to 8.56 fF with the fingers merged and 8.61 fF with the strips merged too (typical, the layout of commit 516cc64). The pulse bench on the extraction then took 85 s for the three corners (``signoff sim`` with three jobs), and the core's bench 36 s.
 
 Noise shares on the extraction
 ------------------------------

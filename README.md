@@ -17,43 +17,43 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated as transistors, in the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 3cd9126 on 2026-12-23. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA). The core is drawn, but the front end's rows are still judged on its schematic, so no figure in this table comes from a layout or from the model. The drawn core's own rows, on its extraction, are under Layout.
+Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit aa9f7b3 on 2026-12-24. The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. No figure comes from the model. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 213.9 ns | fast | 195.6 to 213.9 | met on the schematic |
-| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.196 fC | typical | | met |
-| ENC stretch goal | at most 0.2 fC | 0.196 fC | typical | | met |
-| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.049% | fast | 0 to 0.049 | met |
-| undershoot before trim (code 8), same conditions | at most 1% | 0.075% | fast | 0 to 0.075 | met (reported) |
-| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.17% | fast | 0.082 to 0.17 | met |
-| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.19% | slow | | met |
+| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 189.7 ns | fast | 189.7 to 209.2 | met on the extracted core |
+| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.201 fC | typical | | met |
+| ENC stretch goal | at most 0.2 fC | 0.201 fC | typical | | missed by 0.4% (stretch, gates nothing) |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.013% | fast | 0 to 0.013 | met |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.113% | slow | | met (reported) |
+| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.16% | slow | 0.082 to 0.16 | met |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.20% | slow | | met |
 | idle power | at most 4 mW | 3.28 mW | typical | | met |
 | model against transistors, peak amplitude | at most 3% | | | | not measured, open |
-| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.902 mV/fC | typical | | met |
-| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.88 | fast | 19.88 to 19.99 | met |
-| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 56.2 deg | slow, 10 pF | 56.2 to 80.6 | met |
+| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.871 mV/fC | typical | | met |
+| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.87 | fast | 19.87 to 20.11 | met |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | met |
 | phase margin of the shaper, every peak code | at least 45 deg | 59.8 deg | fast, 30 pF | 59.8 to 65.6 | met |
 | start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
-| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.051% | typical, sample 2 | 0.022 to 0.051 | met |
+| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.0082% | typical, sample 6 | 0.0036 to 0.0082 | met |
 
 The project's own rows, the budgets of the design, are judged in the same run:
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.79% | fast | 0.37 to 0.79 | met |
-| preamp phase margin on the schematic | at least 55 deg | 56.2 deg | slow, 10 pF | 56.2 to 80.6 | met |
-| fold pole over crossover | at least 3 | 4.7 | slow, 10 pF | 4.7 to 10.9 | met |
-| open-loop gain | at least 90 dB | 91.4 dB | fast | 91.4 to 96.9 | met |
-| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 96.5 | met |
-| gain ratio on the schematic | 19.8 to 20.2 | 19.88 | fast | 19.88 to 19.99 | met |
-| fold sink and cascode margin at full scale | at least 50 mV | 82 mV | slow | 82 to 133 | met |
-| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 18.4 ns | slow | 18.1 to 18.4 | met |
-| false charge of a change to high gain at idle | at most 2 fC | 1.75 fC | typical | | met |
-| false charge of a change to low gain at idle | at most 40 fC | 7.1 fC | typical | | met |
-| input capacitance besides Cdet | at most 8 pF | 10.2 pF | typical | | missed, open |
+| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.63% | fast | 0.51 to 0.63 | met |
+| preamp phase margin, the schematic's share of the budget | at least 55 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | missed, open |
+| fold pole over crossover | at least 3 | 4.7 | fast, 10 pF | 4.7 to 9.5 | met |
+| open-loop gain | at least 90 dB | 91.5 dB | fast | 91.5 to 96.9 | met |
+| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 97.4 | met |
+| gain ratio within 1% of 20 | 19.8 to 20.2 | 19.87 | fast | 19.87 to 20.11 | met |
+| fold sink and cascode margin at full scale | at least 50 mV | 80 mV | slow | 80 to 130 | met |
+| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 19.8 ns | slow | 18.4 to 19.8 | met |
+| false charge of a change to high gain at idle | at most 2 fC | 9.9 fC | typical | | missed, open |
+| false charge of a change to low gain at idle | at most 40 fC | 9.1 fC | typical | | met |
+| input capacitance besides Cdet | at most 8 pF | 10.09 pF | typical | | missed, open |
 
-The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at slow, and code 3 and 5 at fast (same CI run). Outside CI, at the crossing of slow transistors with fast passives the fold cascode is 120 mV into triode at 4 pC (`make crossings`, recorded in `doc/design_review.rst`), which stays open. The open items, with their reasons, are in `signoff/pending`.
+The trim picks peaking-time code 1 and PZC code 5 at typical, code 0 and 6 at slow, and code 2 and 4 at fast (same CI run). The drawn core's own rows, from `signoff run signoff/core.toml` in the same CI run, are under Layout. On the crossings of the ranges (`make crossings` on the extracted core, recorded in `doc/design_review.rst`) every row holds except the fold cascode at full scale with slow transistors and fast passives and the project's 55 degrees of phase margin. The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -61,13 +61,13 @@ The trim picks peaking-time code 1 and PZC code 7 at typical, code 0 and 7 at sl
 |---|---|---|
 | in | analog input | detector anode, rests at vdd less one PMOS source-gate voltage (2.66 V at typical) |
 | test | analog input | test charge through an on-chip 1 pF MIM capacitor (2 pC for a 2 V step) |
-| out | analog output | positive pulse on a baseline 0.47 V below in, 1.90 mV/fC in high gain at typical, load up to 2 pF |
+| out | analog output | positive pulse on a baseline 0.47 V below in, 1.87 mV/fC in high gain at typical, load up to 2 pF |
 | high_gain | digital input | 1 selects 200 fF and 2.5 Mohm, 0 selects 4 pF and 125 kohm |
 | pzc_trim[3:0] | digital input | Rp gate offset, offset binary, about 1% of Rp a step, code 8 gives none |
 | peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-Digital inputs are CMOS levels of vdd. The reference filters of the preamp, the feedback bias and the shaper have a 10 us time constant, so after power-up the front end's bias follows the generator by some tens of microseconds; this delay was not simulated. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
+Digital inputs are CMOS levels of vdd. The reference filters of the preamp, the feedback bias and the shaper have a 10 us time constant and vhold's filter 28 us (800 kohm and 35 pF), so after power-up the front end's bias follows the generator by some tens of microseconds; this delay was not simulated. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
 
 ## Blocks
 
@@ -99,37 +99,53 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's dev
 | feedback units (top) | the 30 Rf and Rp units as rows, the high-gain unit next to the centre and Rp every third row, symmetric, with a dummy row at each end, each unit's rhigh gate feed and 400 fF decoupling beside it, a vss line between the pre line and the gate lines; the 20 Cf and 10 Cp MIMs in common centroid inside a ring of dummies on vss with a vss grid on TopMetal1 between them and a vss line between the plate-node lines and pre in each gap, and Cx. pre and x run on metal2 under vss along the bottom edge |
 | well decoupling (right) | six 63.5 um MIMs from vwell to vdd |
 
-The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (794 MOS, 1249 resistor strips that merge into the schematic's resistors in series, 104 MIMs, the shorted dummies dropped), and the core's own rows on its extraction. Its bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias and prints the charge step at pre and its decay in each gain, the effective high-gain feedback capacitance Im(-I/v(pre))/w at 300 kHz and 1 MHz for a current into in, and vhold over pre at 1 MHz. The high-gain slice's ends cross the channel between the switch strip and the units on metal2 under vss. On the extracted core (`signoff sim signoff/core.toml core_charge --corner typical,slow,fast`), the decay rows are met at every corner, and the feedback capacitance is 17.6 to 17.7 fF above the schematic's at 300 kHz and 14.2 to 14.7 fF at 1 MHz, against a budget of 4 fF, which stays open (`doc/failures.rst`). The front end's own benches still run the schematic core: the layout key of core in `signoff/afe.toml` is left empty until they run on the extraction (`signoff/pending`, afe_extracted). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
+The core measures 428.6 x 899.9 um (0.385 mm2). `signoff/core.toml` signs it off as a drawn block: zero errors in the kit's main and maximal DRC decks, an LVS match (the parallel fingers and the resistor strips in series merged, the shorted dummies dropped), and the core's own rows on its extraction. `make extract` has the tool extract it and writes the merged netlist that both configurations simulate (see Simulation). A planted slip in the layout script, one Rp unit's gate resistor drawn onto vgf, is a fault of `signoff/core.toml` that LVS catches.
 
-The noise benches run on the extraction. At typical the ENC at 20 pF is 0.1999 fC (noise bench, row enc_stretch met by 0.07%), against 0.196 fC on the schematic, and the input capacitance is 10.16 pF (noise shares bench, row input_capacitance, open), against 10.18 pF. The charge gain at out is 15% lower than on the schematic in the same runs (1.62 against 1.90 mV/fC for 100 fC at 20 pF). The extraction adds 0.72 pF of wiring capacitance to in, 0.59 pF of it to vdd and vss, and yet the input capacitance fell by 0.02 pF, which is not yet explained. The shares of the squared ENC at 20 pF are below, each from `signoff sim signoff/afe.toml noise_shares --corner typical`, with `--schematic` for the first column, which gives the figures of the former schematic deck.
+The core's bench, `benches/core_charge.sp`, runs the extracted core with the schematic bias and feedback bias. It prints the charge step at pre and its decay in each gain, the effective high-gain feedback capacitance Im(-I/v(pre))/w at 300 kHz and 1 MHz for a current into in, and vhold over pre at 1 MHz. Each feedback-capacitance row is bounded at the schematic's figure at the same frequency and corner plus 4 fF. `benches/core_bandwidth.sp` prints the -3 dB bandwidth of pre in each gain at Cdet 30 pF, and its rows hold the high gain at 0.9 of the schematic's figure at each corner, so that the wiring cannot take more than 10% of it.
 
-| share | schematic (%) | extraction (%) |
-|---|---|---|
-| input | 38.10 | 33.51 |
-| input_cascode | 0.017 | 0.008 |
-| fold_sink | 17.95 | 15.60 |
-| fold_cascode | 0.013 | 0.012 |
-| load | 2.30 | 2.00 |
-| load_cascode | 0.001 | 0.001 |
-| follower | 0.003 | 0.002 |
-| preamp_bias | 1.69 | 0.90 |
-| bias_filters | 3.44 | 3.35 |
-| rf_high | 2.90 | 3.09 |
-| rf_unused | 13.66 | 17.22 |
-| unused_switches | 0.36 | 0.31 |
-| vhold | 1.35 | 1.45 |
-| vwell | 0.82 | 0.84 |
-| vgf | 3.04 | 3.00 |
-| vgp | 0.003 | 0.002 |
-| pzc | 0.29 | 0.36 |
-| bias | 0.69 | 0.84 |
-| shaper_input | 1.33 | 1.76 |
-| shaper_rs_ri | 4.07 | 5.45 |
-| shaper_other | 5.37 | 7.10 |
-| fold_cascode_filter | 0.001 | 0.001 |
-| compensation | 0.43 | 0.32 |
-| gain_logic | 0.0001 | 0.0002 |
-| rest | 2.17 | 2.85 |
+The switch strip's p gates' lines run above the pmos row, so that their drops leave it upwards as the n gates' drops do and run beside no drop of a unit end or a plate node, and vdd runs between pre and comp_en_b in the channel below the strip. The low-gain compensation MIM hangs from comp to vss with its switch on drive, so the tracks under it load nothing in high gain.
+
+In the CI run of aa9f7b3 the core's rows give:
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| effective high-gain Cf at 300 kHz | schematic plus 4 fF (178.55, 197.18, 160.49 fF) | 187.02 fF | 205.55 fF | 168.96 fF | missed by 8.4 to 8.5 fF, open |
+| effective high-gain Cf at 1 MHz | schematic plus 4 fF (180.10, 198.30, 162.41 fF) | 184.95 fF | 202.89 fF | 167.40 fF | missed by 4.6 to 5.0 fF, open |
+| decay of pre to 1/e, high gain | 0.41 to 0.63 us | 0.486 us | 0.542 us | 0.438 us | met |
+| decay of pre to 1/e, low gain | 0.41 to 0.63 us | 0.509 us | 0.597 us | 0.438 us | met |
+| high-gain bandwidth of pre, Cdet 30 pF | 0.9 of the schematic (18.12, 18.91, 16.56 MHz) | 26.5 MHz | 26.6 MHz | 25.0 MHz | met |
+
+The extraction adds 12.4 to 12.5 fF of high-gain feedback capacitance at 300 kHz and 8.6 to 9.0 fF at 1 MHz to the schematic's, against 30.7 to 30.9 and 24.3 to 25.4 fF on the layout of commit 516cc64. What is left comes mostly from fb across the unused Rf switches' own metal into the units' open ends, from the Cf switches into the held plates' nodes and from in to the pre side, and the rows stay open after three recorded attempts (`doc/failures.rst`). The high-gain Cf is drawn 10.66 um long, 7.3% short of the unit, so that the gain ratio on the extraction is 20 within 1%. vhold moves 0.058 to 0.070% of pre at 1 MHz (0.24% before).
+
+The noise benches run on the extraction too. At typical the ENC at 20 pF is 0.201 fC and the input capacitance 10.09 pF (same CI run). The shares of the squared ENC at 20 pF, from the noise shares bench in that run, are:
+
+| share | extraction (%) |
+|---|---|
+| input | 37.50 |
+| input_cascode | 0.009 |
+| fold_sink | 17.45 |
+| fold_cascode | 0.016 |
+| load | 2.24 |
+| load_cascode | 0.001 |
+| follower | 0.002 |
+| preamp_bias | 0.90 |
+| bias_filters | 3.17 |
+| rf_high | 2.80 |
+| rf_unused | 18.00 |
+| unused_switches | 0.55 |
+| vhold | 0.19 |
+| vwell | 0.48 |
+| vgf | 2.59 |
+| vgp | 0.002 |
+| pzc | 0.27 |
+| bias | 0.73 |
+| shaper_input | 1.31 |
+| shaper_rs_ri | 4.06 |
+| shaper_other | 5.29 |
+| fold_cascode_filter | 0.001 |
+| compensation | 0.38 |
+| gain_logic | 0.00002 |
+| rest | 2.07 |
 
 The last three groups were part of the rest in the schematic deck. The rest now holds the MIMs' series resistors, the fixture's resistors and the extraction's ties of floating nets.
 
@@ -137,13 +153,13 @@ The last three groups were part of the rest in the schematic deck. The rest now 
 
 Two commands do all of the set-up and the work. `make characterise` runs every bench at the typical corner and prints its figures. `make check` is the test command: it runs `signoff run` whole on every configuration in `signoff/` and then the Tcl tests, and prints the list of open items. `.ci/run` installs what the tests use and calls `make check`.
 
-`make trim` runs the production trim at the typical corner and prints the peaking-time code and the PZC code. `make rate-scan` trims at the same corner and then finds, by bisection, the rate at which half scale and full scale in each gain (2 and 4 pC, 100 and 200 fC) reach a change of 2%, the last pulse of a train against the same train at one tenth scaled by ten; another corner is given as `TRIM_CORNER`. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage. `make gain-toggle` runs the false charge of a gain change at idle and after a full-scale pulse at every corner, and at idle on 16 mismatch samples at typical (`runs/gain_toggle.toml`); it exits non-zero while any printed row misses, which the samples and the fast corner do. `make trim-resolution` runs the tail per PZC code in candidate windows against the simulator's scatter, and `make crossings` the pulse, loop, start-up, linearity, headroom and buffer benches at the crossings of the ranges (fast transistors at 3.0 V and 70 C, and slow transistors with fast passives and the reverse), whose corners `runs/crossings.toml` adds to the configuration. These runs are outside CI, and their results are recorded in `doc/design_review.rst`.
+`make extract` draws the core, extracts it and writes the merged netlist (`build/layout/core.spice`) that every bench simulates; the sign-off and the runs below build it first. `make trim` runs the production trim on the extracted core at the typical corner and prints the peaking-time code and the PZC code. `make rate-scan` trims at the same corner and then finds, by bisection, the rate at which half scale and full scale in each gain (2 and 4 pC, 100 and 200 fC) reach a change of 2%, the last pulse of a train against the same train at one tenth scaled by ten; another corner is given as `TRIM_CORNER`. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage. `make gain-toggle` runs the false charge of a gain change at idle and after a full-scale pulse at every corner, and at idle on 16 mismatch samples at typical (`runs/gain_toggle.toml`); it exits non-zero while any printed row misses, which the samples and the fast corner do. `make trim-resolution` runs the tail per PZC code in candidate windows against the simulator's scatter, and `make crossings` the pulse, loop, start-up, linearity, headroom and buffer benches at the crossings of the ranges (fast transistors at 3.0 V and 70 C, and slow transistors with fast passives and the reverse), whose corners `runs/crossings.toml` adds to the configuration. These runs are outside CI, and their results are recorded in `doc/design_review.rst`. `make oppoint` and `doc/oppoint.rst` stay on the schematic, because they name every device.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configurations are `signoff/afe.toml`, for the front end, and `signoff/core.toml`, for the drawn core. The first includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
 
-The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, and the noise shares, which are `scripts/noise_shares.tcl`. Every bench runs the schematic of every block as transistors, with junction areas on every device and marked wire loads on the long nets.
+The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, and the noise shares, which are `scripts/noise_shares.tcl`. Every bench runs every block as transistors, the core from its extraction and the other blocks from their schematics, with junction areas on every device and marked wire loads on the long nets outside the core.
 
 The extraction renumbers the core's devices, so the noise shares bench finds them by their terminal nets. It flattens the core subcircuit of the netlist that it is given, schematic or extraction, and sorts every MOS and resistor into a group. It stops with an error when a device fits no group, when a group of the core is empty, when the netlist is missing and when ngspice fails. The devices of bias, fbbias and the shaper keep their schematic paths. `tclsh scripts/noise_shares.tcl groups -netlist build/layout/core.spice` prints the number of devices in each group.
 
@@ -154,7 +170,7 @@ The extraction renumbers the core's devices, so the noise shares bench finds the
 | preamp_bias, bias_filters, fold_cascode_filter | the reference copies and resistors, by the nets that they end on |
 | rf_high, rf_unused, pzc | each unit is the chain of 0.3 x 9.4 um PMOS on vwell with one gate, with the resistor that feeds that gate; a unit fed from vgp is Rp, one fed from vgf is Rf, and the Rf unit whose slice switches have their gates on vdd or vss is the high-gain one |
 | rf_high, unused_switches | switches with a channel terminal on an Rf unit's far end or on a Cf plate, by whether their gates are tied |
-| compensation | devices on xpreamp_xamp_comp and xpreamp_xamp_hold_bias |
+| compensation | devices on xpreamp_xamp_comp, xpreamp_xamp_hold_bias and xpreamp_xamp_hold_gate |
 | gain_logic | the rest of the devices whose gates are on high_gain or the gain logic's nets |
 
 Shorted dummies, the extraction's ties of floating nets and the capacitors make no noise that a share counts. The shares are of the squared ENC at 20 pF in high gain, each device's output noise density integrated from 1 kHz to 1 GHz. The input capacitance comes from the input device's part of the ENC at 10, 20 and 30 pF, which is a line in Cdet.
@@ -169,4 +185,23 @@ The extraction keeps the schematic's net names where the layout matches them uni
 
 ## Run times
 
-The CI run of 2026-12-23 on a clean clone of commit 3cd9126 took 16.5 minutes (991 s) on 8 cores. Drawing the core (`make layout`) took about 15 s. In `signoff run signoff/core.toml` the DRC took 24 s, LVS and extraction 13 s, the core's bench on its extraction at the three corners 192 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 615 s, and the Tcl tests about 2 minutes. Each bench's time at typical inside CI was not recorded. Outside CI, the core's bench on its extraction took 2.9 minutes at typical (`signoff sim` with two jobs). On the extraction at typical the noise bench took 65 s and the noise shares bench 68 s, run side by side; the other benches of the front end have not yet been run on the extraction. `make rate-scan` took about 8 minutes, `make gain-toggle` about 18 minutes on 2 cores, and the noise bench alone 48 s (earlier runs, on the schematic).
+The CI run of 2026-12-24 on a clean clone of commit aa9f7b3 took 18.5 minutes (1112 s) on 8 cores, every bench of both configurations on the extracted core. Drawing the core (`make layout`) took about 15 s, and the tool's extraction with the merge (`make extract`) about 26 s. In `signoff run signoff/core.toml` the DRC took 22 s, LVS and extraction 16 s each, the core's benches at the three corners 54 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 835 s, and the Tcl tests 2.7 minutes. The time of each bench at typical inside that run, taken from the times of the files in its run folder while the other runs shared the cores, is below.
+
+| bench | time at typical (s) |
+|---|---|
+| trim (command, four runs at once) | 561 |
+| trim_mismatch, one sample | 347 |
+| linearity (slow only) | 198 |
+| loop, Cdet 10 pF and 30 pF | 148 and 151 |
+| pulse | 111 |
+| noise | 109 |
+| noise_shares | 89 |
+| gain_toggle | 59 |
+| buffers | 58 |
+| headroom | 47 |
+| power | 17 |
+| startup, each ramp | 1 to 2 |
+| core_charge (core) | 34 |
+| core_bandwidth (core) | 16 |
+
+The core's bench took 192 s for the three corners on Magic's netlist under Sparse, and takes 54 s on the merged one under KLU. `make crossings` on the extraction took 11.5 minutes with six jobs beside a sign-off run. Earlier runs on the schematic: `make rate-scan` about 8 minutes and `make gain-toggle` about 18 minutes on 2 cores.
