@@ -8,6 +8,7 @@
 # into one resistor whose contact resistance counts every strip's two contacts. The capacitance
 # of a node inside a chain is shared between the chain's ends by its place along the chain.
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval merge {
     variable mos_models {sg13_hv_pmos sg13_hv_nmos sg13_lv_pmos sg13_lv_nmos}
@@ -57,16 +58,7 @@ proc merge::read_cell {path} {
     if {![file readable $path]} {
         fail "cannot read the extraction: $path"
     }
-    set stream [open $path r]
-    set lines {}
-    foreach line [split [read $stream] \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $stream
+    set lines [spice::joined_lines $path]
     set start [lsearch -regexp $lines {^\.subckt\s}]
     set end [lsearch -regexp $lines {^\.ends}]
     if {$start < 0 || $end < $start} {

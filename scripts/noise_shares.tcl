@@ -97,16 +97,7 @@ proc noise::read_cells {path} {
     if {![file readable $path]} {
         fail "no netlist $path"
     }
-    set stream [open $path r]
-    set lines {}
-    foreach line [split [read $stream] \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $stream
+    set lines [spice::joined_lines $path]
 
     set cells [dict create]
     set name {}
@@ -483,21 +474,10 @@ proc noise::deck {shares input} {
     return [join $lines \n]
 }
 
-proc noise::spiceinit {} {
-    global env
-    if {[info exists env(SPICE_USERINIT_DIR)]} {
-        return
-    }
-    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set stream [open [file join [option dir] .spiceinit] w]
-    puts $stream "set num_threads=1\nset ng_nomodcheck\nosdi $osdi/psp103.osdi\nosdi $osdi/psp103_nqs.osdi\nosdi $osdi/r3_cmc.osdi"
-    close $stream
-}
-
 proc noise::simulate {text} {
     set dir [option dir]
     file mkdir $dir
-    spiceinit
+    spice::spiceinit [option dir]
     set deck [file join $dir noise_shares.sp]
     set log [file join $dir noise_shares.log]
     set errors [file join $dir noise_shares.err]

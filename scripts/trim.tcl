@@ -2,6 +2,7 @@
 # usage: trim.tcl trim|bench|mismatch|resolution|ratescan ?-option value ...?
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -178,17 +179,6 @@ proc trim::header {} {
     return [join $lines \n]
 }
 
-proc trim::spiceinit {} {
-    global env
-    if {[info exists env(SPICE_USERINIT_DIR)]} {
-        return
-    }
-    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set stream [open [file join [option dir] .spiceinit] w]
-    puts $stream "set num_threads=1\nset ng_nomodcheck\nosdi $osdi/psp103.osdi\nosdi $osdi/psp103_nqs.osdi\nosdi $osdi/r3_cmc.osdi"
-    close $stream
-}
-
 # one deck that runs each case in turn and writes out's waveform to name_N.txt
 proc trim::deck {name cases stop step {measures {}} {before {}}} {
     variable root
@@ -218,7 +208,7 @@ proc trim::deck {name cases stop step {measures {}} {before {}}} {
 
 # start a run in the background; finish collects its waveforms
 proc trim::start {name cases stop step {measures {}} {before {}}} {
-    spiceinit
+    spice::spiceinit [option dir]
     set dir [option dir]
     foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
         file delete $old
