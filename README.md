@@ -17,7 +17,7 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit aa9f7b3 on 2026-12-24. The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. No figure comes from the model. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit b70474d on 2026-12-24 (the run of aa9f7b3 before it gave the same figures). The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. No figure comes from the model. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The core's bench, `benches/core_charge.sp`, runs the extracted core with the sch
 
 The switch strip's p gates' lines run above the pmos row, so that their drops leave it upwards as the n gates' drops do and run beside no drop of a unit end or a plate node, and vdd runs between pre and comp_en_b in the channel below the strip. The low-gain compensation MIM hangs from comp to vss with its switch on drive, so the tracks under it load nothing in high gain.
 
-In the CI run of aa9f7b3 the core's rows give:
+In the same CI run the core's rows give:
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -185,23 +185,23 @@ The extraction keeps the schematic's net names where the layout matches them uni
 
 ## Run times
 
-The CI run of 2026-12-24 on a clean clone of commit aa9f7b3 took 18.5 minutes (1112 s) on 8 cores, every bench of both configurations on the extracted core. Drawing the core (`make layout`) took about 15 s, and the tool's extraction with the merge (`make extract`) about 26 s. In `signoff run signoff/core.toml` the DRC took 22 s, LVS and extraction 16 s each, the core's benches at the three corners 54 s and the layout fault 29 s. The spec group of `signoff run signoff/afe.toml` took 835 s, and the Tcl tests 2.7 minutes. The time of each bench at typical inside that run, taken from the times of the files in its run folder while the other runs shared the cores, is below.
+The CI run of 2026-12-24 on a clean clone of commit b70474d took 16.7 minutes (1001 s) on 8 cores, every bench of both configurations on the extracted core. Drawing the core (`make layout`) took about 15 s, and the tool's extraction with the merge (`make extract`) about 26 s. In `signoff run signoff/core.toml` the DRC took 19 s, LVS and extraction 11 s each, the core's benches at the three corners 39 s and the layout fault 27 s. The spec group of `signoff run signoff/afe.toml` took 765 s, and the Tcl tests 2.3 minutes. The time of each bench at typical inside that run, taken from the times of the files in its run folder while the other runs shared the cores, is below.
 
 | bench | time at typical (s) |
 |---|---|
-| trim (command, four runs at once) | 561 |
-| trim_mismatch, one sample | 347 |
-| linearity (slow only) | 198 |
-| loop, Cdet 10 pF and 30 pF | 148 and 151 |
-| pulse | 111 |
-| noise | 109 |
-| noise_shares | 89 |
-| gain_toggle | 59 |
-| buffers | 58 |
-| headroom | 47 |
-| power | 17 |
-| startup, each ramp | 1 to 2 |
-| core_charge (core) | 34 |
-| core_bandwidth (core) | 16 |
+| trim (command, four runs at once) | 553 |
+| trim_mismatch, one sample | 402 |
+| linearity (slow only) | 118 |
+| loop, Cdet 10 pF and 30 pF | 89 and 95 |
+| noise_shares | 78 |
+| noise | 73 |
+| pulse | 69 |
+| gain_toggle | 55 |
+| headroom | 46 |
+| buffers | 43 |
+| power | 12 |
+| startup, each ramp | 2 |
+| core_charge (core) | 27 |
+| core_bandwidth (core) | 10 |
 
-The core's bench took 192 s for the three corners on Magic's netlist under Sparse, and takes 54 s on the merged one under KLU. `make crossings` on the extraction took 11.5 minutes with six jobs beside a sign-off run. Earlier runs on the schematic: `make rate-scan` about 8 minutes and `make gain-toggle` about 18 minutes on 2 cores.
+The core's bench took 192 s for the three corners on Magic's netlist under Sparse, and takes 39 s on the merged one under KLU. `make crossings` on the extraction took 11.5 minutes with six jobs beside a sign-off run. Earlier runs on the schematic: `make rate-scan` about 8 minutes and `make gain-toggle` about 18 minutes on 2 cores.
