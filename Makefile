@@ -9,12 +9,16 @@ SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).sp
 AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
+.PHONY: all build check signoff tests characterise trim random-train rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
 
 all: build
 
-# the leaf cells in one netlist for runs outside the sign-off tool, as it gives them
-build: build/netlist.spice
+# the leaf cells in one netlist for runs outside the sign-off tool, as it gives them, and the model
+build: build/netlist.spice build/model/afe.osdi
+
+build/model/afe.osdi: model/afe.va
+	mkdir -p build/model
+	openvaf model/afe.va -o $@
 
 build/netlist.spice: $(SCHEMATICS)
 	mkdir -p build
@@ -29,7 +33,7 @@ check: build signoff tests
 	@cat signoff/pending
 
 # the core is drawn and extracted first, because its configuration and the front end judge its layout
-signoff: extract
+signoff: extract build/model/afe.osdi
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -68,6 +72,14 @@ trim: build/netlist_extracted.spice
 # rate at which each amplitude reaches a change of 2%, outside CI; two runs at once
 rate-scan: build/netlist_extracted.spice
 	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/rate_scan -jobs 2
+
+# seeded random-arrival train of 2 pC at the mean rate of 500 kHz on the model, whose parameters
+# come from the extracted core's blocks at the corner, outside CI
+random-train: build/netlist_extracted.spice build/model/afe.osdi
+	mkdir -p build/random_train
+	tclsh scripts/model.tcl train $(TRIM_CORNER) -netlist build/netlist_extracted.spice -osdi build/model/afe.osdi \
+		-dir build/random_train -count 5000 -seed 1 > build/random_train/train.log
+	cat build/random_train/train.log
 
 # tail per pzc code in candidate windows against the simulator's scatter, outside CI
 trim-resolution: build/netlist_extracted.spice

@@ -16,8 +16,9 @@ proc spice::joined_lines {path} {
     return $lines
 }
 
-# ngspice's start-up file for a run outside the sign-off tool, which brings its own
-proc spice::spiceinit {dir} {
+# ngspice's start-up file for a run outside the sign-off tool, which brings its own, with
+# compiled models of the project's own after the kit's
+proc spice::spiceinit {dir {models {}}} {
     global env
     if {[info exists env(SPICE_USERINIT_DIR)]} {
         return
@@ -25,5 +26,8 @@ proc spice::spiceinit {dir} {
     set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set stream [open [file join $dir .spiceinit] w]
     puts $stream "set num_threads=1\nset ng_nomodcheck\nosdi $osdi/psp103.osdi\nosdi $osdi/psp103_nqs.osdi\nosdi $osdi/r3_cmc.osdi"
+    foreach model $models {
+        puts $stream "osdi [file normalize $model]"
+    }
     close $stream
 }

@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
 # usage: trim.tcl trim|bench|mismatch|resolution|ratescan ?-option value ...?
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
 
 namespace eval trim {
+    namespace path ::runner
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable settings {}
 
     # detector and test input of benches/fixture.spice, at rest
     variable quiet {
@@ -40,9 +39,6 @@ namespace eval trim {
     variable rate_count 20
     variable rate_period 1e-6
 
-    # independent runs at once
-    variable jobs 4
-
     # resolution test: five steps of the search train, so the spread of their tails shows the
     # simulator's scatter, in windows that end before the step is taken back at 4 us
     variable resolution_count 5
@@ -60,84 +56,7 @@ namespace eval trim {
     # core_nodes: the high-gain rf unit and one rp unit have their own gate behind a series resistor
     variable gates {vgf xafe.vgf vgp xafe.vgp}
 
-    variable kits {ihp-sg13g2}
-    variable processes {tt ss ff sf fs}
-    variable passives {typ wcs bcs}
     variable full_scale {1 200e-15 0 4e-12}
-}
-
-proc trim::fail {message} {
-    puts stderr "trim: $message"
-    exit 2
-}
-
-proc trim::option {name {default ""}} {
-    variable settings
-    if {[dict exists $settings $name]} {
-        return [dict get $settings $name]
-    }
-    if {$default eq ""} {
-        fail "missing -$name"
-    }
-    return $default
-}
-
-# options, with the sign-off tool's environment as defaults
-proc trim::parse {arguments} {
-    variable settings
-    variable kits
-    variable processes
-    variable passives
-    global env
-
-    set settings {}
-    foreach {variable key} {SIGNOFF_HEADER header SIGNOFF_NETLIST netlist SIGNOFF_DIR dir SIGNOFF_LEAKAGE leakage SIGNOFF_CORNER corner} {
-        if {[info exists env($variable)] && $env($variable) ne ""} {
-            dict set settings $key $env($variable)
-        }
-    }
-    if {[llength $arguments] % 2} {
-        fail "options come in pairs: $arguments"
-    }
-    foreach {key value} $arguments {
-        if {![regexp {^-(header|netlist|dir|leakage|corner|kit|process|res|cap|vdd|temp|jobs)$} $key -> name]} {
-            fail "unknown option $key"
-        }
-        dict set settings $name $value
-    }
-
-    if {![dict exists $settings header]} {
-        set kit [option kit]
-        if {$kit ni $kits} {
-            fail "unknown kit $kit (known: $kits)"
-        }
-        if {[option process] ni $processes} {
-            fail "unknown process corner [option process] (known: $processes)"
-        }
-        foreach part {res cap} {
-            if {[option $part typ] ni $passives} {
-                fail "unknown $part corner [option $part typ] (known: $passives)"
-            }
-        }
-        foreach number {vdd temp} {
-            if {![string is double -strict [option $number]]} {
-                fail "-$number takes a number, not [option $number]"
-            }
-        }
-    } elseif {![file readable [option header]]} {
-        fail "no header file [option header]"
-    }
-    if {![file readable [option netlist]]} {
-        fail "no netlist [option netlist]"
-    }
-    if {![string is double -strict [option leakage 1e-9]]} {
-        fail "-leakage takes a number, not [option leakage]"
-    }
-    if {![string is integer -strict [option jobs 4]] || [option jobs 4] < 1} {
-        fail "-jobs takes a count of runs, not [option jobs]"
-    }
-    set trim::jobs [option jobs 4]
-    file mkdir [option dir]
 }
 
 # the core's inner nodes in the netlist's own names: hierarchical on the schematic, flat on the
@@ -160,31 +79,15 @@ proc trim::core_nodes {netlist} {
     fail "neither the core's schematic nor its extraction in $netlist"
 }
 
-# model lines of one corner, where the sign-off tool gives none
-proc trim::header {} {
-    if {[dict exists $trim::settings header]} {
-        return [format {.include "%s"} [file normalize [option header]]]
-    }
-    global env
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set process [option process]
-    set lines {}
-    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
-    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
-    lappend lines ".lib $models/cornerRES.lib res_[option res typ]"
-    lappend lines ".lib $models/cornerCAP.lib cap_[option cap typ]"
-    lappend lines ".option method=gear reltol=1e-4 klu rshunt=1e12"
-    lappend lines ".temp [option temp]"
-    lappend lines ".param vdd=[option vdd] leakage=[option leakage 1e-9]"
-    return [join $lines \n]
-}
-
-# one deck that runs each case in turn and writes out's waveform to name_N.txt
-proc trim::deck {name cases stop step {measures {}} {before {}}} {
+# one deck that runs each case in turn and writes out's waveform to name_N.txt; the circuit
+# is the front end from the netlist on its fixture unless other lines are given
+proc trim::deck {name cases stop step {measures {}} {before {}} {circuit {}}} {
     variable root
     variable quiet
-    set lines [list "* trim run $name" [header] ".include \"[file normalize [option netlist]]\""]
-    lappend lines ".include \"[file join $root benches fixture.spice]\""
+    if {$circuit eq {}} {
+        set circuit [list ".include \"[file normalize [option netlist]]\"" ".include \"[file join $root benches fixture.spice]\""]
+    }
+    set lines [list "* trim run $name" [header] {*}$circuit]
     set defaults $quiet
     set params {}
     dict for {key value} $defaults {
@@ -206,81 +109,22 @@ proc trim::deck {name cases stop step {measures {}} {before {}}} {
     return [join $lines \n]
 }
 
-# start a run in the background; finish collects its waveforms
-proc trim::start {name cases stop step {measures {}} {before {}}} {
-    spice::spiceinit [option dir]
-    set dir [option dir]
-    foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
-        file delete $old
-    }
-    set path [file join $dir $name.sp]
-    set stream [open $path w]
-    puts $stream [deck $name $cases $stop $step $measures $before]
-    close $stream
-    set log [file join $dir $name.log]
-    # the shell keeps the log and hands back only the exit code, so several runs can go at once
-    set channel [open |[list sh -c {ngspice -b "$1" > "$2" 2>&1; echo "exit $?"} sh $path $log] r]
-    return [list $name $channel $log [llength $cases]]
-}
-
-# the last value of each name = number line of a finished run's log
-proc trim::logged {run names} {
-    set stream [open [lindex $run 2] r]
-    set text [read $stream]
-    close $stream
-    return [measure::values $text $names]
-}
-
-proc trim::finish {run} {
-    lassign $run name channel log count
-    set dir [option dir]
-    set status [string trim [read $channel]]
-    close $channel
-    if {![file readable $log]} {
-        error "ngspice left no log in run $name"
-    }
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
-    if {$status ne "exit 0"} {
-        set bad [measure::failures $text]
-        error "ngspice failed in run $name ($status): [expr {$bad eq {} ? {no message} : [lindex $bad 0]}]; see $log"
-    }
-    if {[set bad [measure::failures $text]] ne {}} {
-        error "ngspice failed in run $name: [lindex $bad 0]; see $log"
-    }
-    set waves {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend waves [measure::read_wrdata [file join $dir ${name}_$index.txt]]
-    }
-    return $waves
+# runs {name cases stop step ?measures? ?before? ?circuit?} as decks of the shared runner
+proc trim::job {name cases stop step {measures {}} {before {}} {circuit {}}} {
+    return [list $name [deck $name $cases $stop $step $measures $before $circuit] [llength $cases]]
 }
 
 proc trim::simulate {name cases stop step} {
-    return [finish [start $name $cases $stop $step]]
+    return [runner::finish [runner::start {*}[job $name $cases $stop $step]]]
 }
 
-# runs {name cases stop step ?measures?}, at most jobs at once; returns name -> {waves run}
+proc trim::simulate_circuit {name cases stop step circuit} {
+    return [runner::finish [runner::start {*}[job $name $cases $stop $step {} {} $circuit]]]
+}
+
+# returns name -> {waves run}
 proc trim::batch {runs} {
-    variable jobs
-    variable done
-    set queue $runs
-    set running {}
-    set results {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set run [start {*}[lindex $queue 0]]
-            set queue [lrange $queue 1 end]
-            dict set running [lindex $run 0] $run
-            fileevent [lindex $run 1] readable [list set [namespace current]::done [lindex $run 0]]
-        }
-        vwait [namespace current]::done
-        set run [dict get $running $done]
-        dict unset running $done
-        fileevent [lindex $run 1] readable {}
-        dict set results $done [list [finish $run] $run]
-    }
-    return $results
+    return [runner::batch [lmap run $runs {job {*}$run}]]
 }
 
 # where the peaking time is counted from
@@ -450,10 +294,6 @@ proc trim::gate_swings {run suffix} {
     dict for {name node} $gates {
         report ${name}_swing_${suffix}_mv [expr {1e3 * ([dict get $found ${name}_high] - [dict get $found ${name}_low])}]
     }
-}
-
-proc trim::report {name value} {
-    puts [format "%s = %.6g" $name $value]
 }
 
 proc trim::bench {} {
@@ -690,6 +530,7 @@ proc trim::ratescan {} {
 }
 
 proc trim::main {arguments} {
+    set runner::program trim
     set modes {trim bench mismatch resolution ratescan}
     set mode [lindex $arguments 0]
     if {$mode ni $modes} {

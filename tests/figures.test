@@ -250,16 +250,16 @@ test crossing-none {a tail of one sign has no crossing} -body {
 proc batch_on {stand_in count jobs} {
     set folder [makeDirectory batch_work]
     file delete -force {*}[glob -nocomplain -directory $folder *]
-    set saved [list $::env(PATH) $trim::settings $trim::jobs]
+    set saved [list $::env(PATH) $runner::settings $runner::jobs]
     set ::env(PATH) "[file join $::here cases $stand_in]:$::env(PATH)"
     set ::env(SPICE_USERINIT_DIR) $folder
-    set trim::settings [dict create header [makeFile "* header\n" batch_header.spice] netlist [makeFile "* netlist\n" batch_netlist.spice] dir $folder]
-    set trim::jobs $jobs
+    set runner::settings [dict create header [makeFile "* header\n" batch_header.spice] netlist [makeFile "* netlist\n" batch_netlist.spice] dir $folder]
+    set runner::jobs $jobs
     set runs [lmap index [lrange {0 1 2 3 4 5 6 7} 0 $count-1] {list run$index {{q 1e-12}} 1e-7 1e-9}]
     try {
         set results [trim::batch $runs]
     } finally {
-        lassign $saved ::env(PATH) trim::settings trim::jobs
+        lassign $saved ::env(PATH) runner::settings runner::jobs
         unset ::env(SPICE_USERINIT_DIR)
     }
     set most 0
