@@ -77,7 +77,7 @@ rate-scan: build/netlist_extracted.spice
 # come from the extracted core's blocks at the corner, outside CI
 random-train: build/netlist_extracted.spice build/model/afe.osdi
 	mkdir -p build/random_train
-	tclsh scripts/model.tcl train $(TRIM_CORNER) -netlist build/netlist_extracted.spice -osdi build/model/afe.osdi \
+	tclsh scripts/model.tcl train -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -osdi build/model/afe.osdi \
 		-dir build/random_train -count 5000 -seed 1 > build/random_train/train.log
 	cat build/random_train/train.log
 

@@ -223,3 +223,8 @@ On the extraction a change to high gain at idle gave 47.3 fC against 1.73 fC on 
 * the p gates' lines taken above the pmos row, so that their drops leave it upwards as the n gates' drops do: 9.6 fC.
 
 The shortened high-gain Cf gives 9.9 fC at typical, 10.4 fC at slow and 8.7 fC at fast (the same bench at every corner). The row stays open. The n side now dominates: slice_en couples 6.8 fF into the open ends and 8.7 fF into the plate nodes against 1.8 and 3.8 fF from slice_en_b, and hold_en 7.0 fF into vhold against 0.8 fF, because the n drain drops cross the n gates' lines on their way up to the channel. Even with every coupling of the gain logic set to zero the extraction gives 4.3 fC, so balanced control lines alone would not meet 2 fC.
+
+Model fits with one pole a block
+--------------------------------
+
+The model bench first fitted the pzc as one zero over one pole and the shaper as one pole, from the same ac run of the extracted core at typical with codes 1 and 5. The fits missed the data by 5.8% (pzc) and 15% (shaper), and the pzc's zero came out at 426 ns against an Rf Cf of 468 to 471 ns, a PZC error of -9.5%, because the zero took up the pzc's stray pair near 20 ns and the shaper's amplifier pole near 2 ns. The model then read the peaks 2.6 to 3.3% low (3.25% at 160 fC), against the 3% of the specification. Two zeros and two poles for the pzc and one zero and two poles for the shaper fit within 0.7% and 3.4%, put the zero at 477 ns (+1.2 and +1.9% against the two gains' Rf Cf) and give peaks within 0.58% (scratch runs of the model bench at typical with the trim's codes given, then ``signoff sim signoff/afe.toml model --corner typical`` on the tree committed as c3d62cc, extracted core).

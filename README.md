@@ -86,6 +86,21 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 
 The preamp and the shaper bring out both sides of their loop (pre and fb, sum and gate), which the core and the front end tie together, so that the loop bench can open each loop without changing the cell. The reasons for the device sizes stand beside the devices. The operating point of every transistor is in `doc/oppoint.rst`, the findings of the review of the plan in `doc/design_review.rst` and the design failures met so far in `doc/failures.rst`.
 
+## Model
+
+`model/afe.va` is a Verilog-A model of the front end, compiled by OpenVAF into `build/model/afe.osdi` by `make build` and loaded by both configurations through their `[spice] osdi` key. Its ports are in, out, high_gain and vss. It is linear and continuous-time, and every stage is a first-order section on an internal node:
+
+| stage | transfer | parameters |
+|---|---|---|
+| charge amplifier | pre = -(Q/Cf) exp(-t/RfCf), then one pole of closed-loop rise | cf_high, cf_low, tau_f_high, tau_f_low, tau_rise_high, tau_rise_low |
+| pzc and cr | pzc_gain (1 + s tau_z) / (1 + s tau_cr), then the stray pair (1 + s tau_stray_zero) / (1 + s tau_stray_pole) | pzc_gain, tau_z, tau_cr, tau_stray_zero, tau_stray_pole |
+| shaper | -shaper_gain (1 - s tau_feedthrough) / ((1 + s tau_rc)(1 + s tau_amplifier)) | shaper_gain, tau_rc, tau_amplifier, tau_feedthrough |
+| output | out = baseline plus the shaped pulse | baseline |
+
+The input is a 1 ohm resistor to vss, so the detector's current flows into the model whole, and high_gain selects the parameter set at half the supply. The PZC error of each gain is tau_z / tau_f - 1.
+
+The model bench, `scripts/model.tcl bench`, is a command bench of `signoff/afe.toml` that runs at every corner. It picks the trim codes as the trim does, then runs one ac analysis of the front end in each gain at those codes, with the extracted core and Cdet 20 pF. From v(pre) per ampere into in it fits the charge amplifier (two poles), from v(x)/v(pre) the pzc loaded by the real shaper (two zeros and two poles) and from v(out)/v(x) the shaper (one zero and two poles), each by least squares on N(s) - H(s) D(s) with the weight of the previous pass. The baseline is out at the operating point. It then runs the transistors and the model on the same detector pulses, 100 and 160 fC in high gain and 2 and 3.2 pC in low gain, and prints model.peak_error_pct, the largest absolute difference of the peak amplitudes in percent. With one pole in the pzc and one in the shaper the fit moved the PZC zero 10% to match the stray pair and the amplifier, and the peaks differed by up to 3.25% (`doc/failures.rst`).
+
 ## Layout
 
 ![core layout](doc/core_layout.png)
