@@ -9,7 +9,7 @@ SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).sp
 AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png datasheet clean
 
 all: build
 
@@ -28,11 +28,19 @@ check: build signoff tests
 	@echo "pending rows:"
 	@cat signoff/pending
 
-# the core is drawn and extracted first, because its configuration and the front end judge its layout
+# the core is drawn and extracted first, because its configuration and the front end judge its layout.
+# Each successful run leaves build/signoff/NAME.run with the commit, the state of the tree before the
+# run, the date and the command, which the datasheet names; a failed run leaves none.
 signoff: extract
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/signoff/$$name.run; \
+		commit=$$(git rev-parse HEAD) || exit 1; \
+		if [ -z "$$(git status --porcelain)" ]; then clean=yes; else clean=no; fi; \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+		printf 'commit = %s\nclean = %s\ndate = %s\ncommand = %s\n' $$commit $$clean \
+			"$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$(SIGNOFF) run $$config" > build/signoff/$$name.run; \
 	done
 
 tests:
@@ -69,9 +77,18 @@ trim: build/netlist_extracted.spice
 rate-scan: build/netlist_extracted.spice
 	tclsh scripts/trim.tcl ratescan -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/rate_scan -jobs 2
 
-# tail per pzc code in candidate windows against the simulator's scatter, outside CI
+# tail per pzc code in candidate windows against the simulator's scatter, outside CI; the log and
+# build/trim_resolution/resolution.run are what make datasheet reads with TRIM_RESOLUTION=build/trim_resolution
 trim-resolution: build/netlist_extracted.spice
-	tclsh scripts/trim.tcl resolution -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/trim_resolution -jobs 2
+	@rm -f build/trim_resolution/resolution.run; mkdir -p build/trim_resolution; \
+	commit=$$(git rev-parse HEAD) || exit 1; \
+	if [ -z "$$(git status --porcelain)" ]; then clean=yes; else clean=no; fi; \
+	command="tclsh scripts/trim.tcl resolution -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -dir build/trim_resolution -jobs 2"; \
+	echo "$$command"; \
+	$$command > build/trim_resolution/resolution.log || exit 1; \
+	cat build/trim_resolution/resolution.log; \
+	printf 'commit = %s\nclean = %s\ndate = %s\ncommand = %s\n' $$commit $$clean \
+		"$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$command" > build/trim_resolution/resolution.run
 
 # written aside first, so that a failed run leaves the committed table as it was
 oppoint: build
@@ -98,6 +115,14 @@ extract: layout
 
 layout-png:
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# tables and plots of doc/datasheet.rst from a sign-off run's folder, such as a CI clone's build/signoff
+RUN ?= build/signoff
+TRIM_RESOLUTION ?=
+datasheet:
+	command -v gnuplot > /dev/null || apt-get install -y --no-install-recommends gnuplot-nox \
+		|| { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh scripts/datasheet.tcl -run $(RUN) $(if $(TRIM_RESOLUTION),-resolution $(TRIM_RESOLUTION)) -doc doc
 
 clean:
 	rm -rf build

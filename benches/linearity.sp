@@ -43,4 +43,15 @@ echo "full_scale_mv = $&full_scale_mv"
 echo "x_step_mv = $&x_step_mv"
 let drive_lowest_v = vecmin(lowest_drive)
 echo "drive_lowest_v = $&drive_lowest_v"
+
+* each charge and its residual, for the datasheet
+let index = 0
+while index < points
+  let charge_pc = 1e12 * charges[index]
+  let residual_pct = 100 * residual[index] / full_scale
+  set number = "$&index"
+  echo "inl_charge_{$number}_pc = $&charge_pc"
+  echo "inl_residual_{$number}_pct = $&residual_pct"
+  let index = index + 1
+end
 .endc

@@ -1,0 +1,172 @@
+Dosimeter front end
+===================
+
+The front end reads a silicon PIN diode in a wearable radiation dosimeter on IHP SG13G2. A switched-gain charge-sensitive amplifier integrates the detector charge, a trimmed pole-zero cancellation (PZC) removes the amplifier's 0.5 us decay, and a CR-RC shaper forms a positive pulse that peaks after 200 ns. The high gain covers 2 to 200 fC with 200 fF of feedback, and the low gain reaches 4 pC with 4 pF. Only sg13_hv devices are used.
+
+The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS unit on a shared gate bias, and the feedback and PZC capacitors from one 200 fF MIM unit. RfCf therefore equals RpCp in both gains and follows the units over amplitude and temperature. A 4-bit code offsets the gate of Rp to cancel what matching and amplifier speed leave, and a 2-bit code scales the shaper's RC to take out the MIM and resistor corners. Both codes are found once in production by the trim described under Normal operation.
+
+The core (charge amplifier and PZC) is a drawn cell. The bias generator, the feedback bias and the shaper are schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - type
+     - function
+   * - in
+     - analog input
+     - detector anode, rests at vdd less one PMOS source-gate voltage (2.66 V at typical)
+   * - test
+     - analog input
+     - test charge through an on-chip 1 pF MIM capacitor (2 pC for a 2 V step)
+   * - out
+     - analog output
+     - positive pulse on a baseline 0.47 V below in, 1.87 mV/fC in high gain at typical, load up to 2 pF
+   * - high_gain
+     - digital input
+     - 1 selects 200 fF and 2.5 Mohm, 0 selects 4 pF and 125 kohm
+   * - pzc_trim[3:0]
+     - digital input
+     - Rp gate offset, offset binary, about 1% of Rp a step, code 8 gives none
+   * - peak_trim[1:0]
+     - digital input
+     - peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+
+Digital inputs are CMOS levels of vdd. The reference filters of the bias have time constants of 10 to 28 us, so the bias settles some tens of microseconds after power-up. This delay has not been simulated.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - quantity
+     - range
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - 0 to 70 C
+   * - detector capacitance
+     - 10 to 30 pF
+   * - detector leakage
+     - up to 20 nA, carried by Rf
+   * - load on out
+     - up to 2 pF
+
+Every figure is judged at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - vdd
+     - temperature
+     - resistors, capacitors
+     - detector leakage
+   * - typical
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+     - 1 nA
+   * - slow
+     - ss
+     - 3.0 V
+     - 0 C
+     - wcs
+     - 0.1 nA
+   * - fast
+     - ff
+     - 3.6 V
+     - 70 C
+     - bcs
+     - 20 nA
+
+Normal operation
+----------------
+
+The gain is chosen with high_gain. One PZC code serves both gains, because RfCf is the same in each. The gain should be changed while no pulse is being shaped. The charge that a change at idle puts into in is given by the rows gain_change_to_high and gain_change_to_low under Results.
+
+The trim runs once per die, in low gain with the detector connected, and sets both codes through the test input:
+
+1. The peaking-time code is picked first. A 2 V step on test (2 pC, half scale) is applied at each of the four codes, and the code whose peaking time lies nearest 200 ns is kept.
+2. The PZC code is then found by a four-step binary search on the sign of the undershoot. Each trial is a train of three 2 V steps on test, 14 us apart, each held for 4 us and taken back over 6 us so that its return makes no pulse. The mean of out in the window 2.5 to 3.5 us after each step is read against the baseline before the train, less what an ideal CR-RC pulse of the same height and peaking time leaves in that window. A negative tail is undershoot.
+3. The search starts from code 0 and tries the bits 8, 4, 2 and 1 in turn. A bit is kept when the tail with it set is not negative. A higher code raises Rp, so the search ends on the highest code that leaves no undershoot.
+
+``make trim`` runs the same procedure on the transistors at the typical corner. The codes that the trim bench picks at each corner, and the PZC codes that its search tried, are:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: trim codes
+   :end-before: .. end: trim codes
+
+Results
+-------
+
+Every row of the front end's configuration is run with the core from its extraction and the bias, feedback bias and shaper from their schematics, all as transistors ("extracted core" below). The rows of the drawn core are run on its extraction alone. The row model_agreement compares the Verilog-A model with the transistors. A corner that a row is not held at is left empty, and a row for which the run has no figure yet is printed as not measured. "Open" marks a missed row that stands on the list of open items.
+
+The rows of the specification:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: specification
+   :end-before: .. end: specification
+
+The budgets of the design, held like the specification's rows:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: budgets
+   :end-before: .. end: budgets
+
+The rows of the drawn core:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: drawn core
+   :end-before: .. end: drawn core
+
+Rate and overload
+-----------------
+
+The change of pulse height under a train is measured after trim, with the codes picked at each corner, in low gain unless stated and at Cdet 20 pF. The 500 kHz train of 2 pC is compared with its own first pulse (row amplitude_change). The other trains are compared with the same train at one tenth of the charge, scaled by ten, which takes the shaper's own tail out of the figure. The 1 MHz train is the row rate, and the full-scale trains at 500 kHz are reported without a limit.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: rate
+   :end-before: .. end: rate
+
+Overload (ten times full scale in each gain, with its recovery) and a train with random arrivals at the specified mean rate are not recorded yet.
+
+Power
+-----
+
+The idle power is taken from a 20 us transient at rest in high gain, with the supply current averaged over its last 5 us.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: power
+   :end-before: .. end: power
+
+Area
+----
+
+The area is that of the drawn core (charge amplifier and PZC), as the layout check of its run gives it.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: area
+   :end-before: .. end: area
+
+.. figure:: core_layout.png
+
+   The drawn core, rendered from build/layout/core.gds by ``make layout-png``.
+
+Plots
+-----
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: plots
+   :end-before: .. end: plots

@@ -1,0 +1,903 @@
+#!/usr/bin/env tclsh
+# usage: datasheet.tcl -run build/signoff ?-resolution build/trim_resolution? ?-doc doc?
+package require Tcl 8.6
+package require json
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval datasheet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    variable configs {afe signoff/afe.toml core signoff/core.toml}
+
+    # what the trim bench's waveforms hold
+    variable pulses {
+        peaking_0 {high gain, 100 fC}
+        peaking_1 {low gain, 2 pC}
+    }
+
+    # what each configuration's figures are simulated on
+    variable sources {
+        afe {extracted "extracted core" schematic schematic model model}
+        core {extracted extraction schematic schematic model model}
+    }
+}
+
+proc datasheet::fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc datasheet::slurp {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $what at $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc datasheet::number_pattern {} {
+    return {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+}
+
+proc datasheet::is_number {text} {
+    return [regexp "^[number_pattern]\$" $text]
+}
+
+# provenance of a run, written by make signoff beside the run's folder
+proc datasheet::read_provenance {path} {
+    if {![file exists $path]} {
+        error "no provenance file $path: the make target of the run writes it once the run succeeds, and a run without one is not read"
+    }
+    set found {}
+    foreach line [split [slurp $path "provenance file"] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (.+)$} $line -> key value]} {
+            error "garbled line in $path: $line"
+        }
+        if {$key ni {commit clean date command note}} {
+            error "unknown key $key in $path"
+        }
+        dict set found $key $value
+    }
+    foreach key {commit clean date command} {
+        if {![dict exists $found $key]} {
+            error "$path gives no $key"
+        }
+    }
+    if {![regexp {^[0-9a-f]{40}$} [dict get $found commit]]} {
+        error "$path gives no full commit hash: [dict get $found commit]"
+    }
+    if {[dict get $found clean] ni {yes no}} {
+        error "$path says clean = [dict get $found clean], not yes or no"
+    }
+    return $found
+}
+
+# spec/values.csv: row,where,value,unit,netlist
+proc datasheet::read_values {path} {
+    set lines [split [string trimright [slurp $path "values file"] \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with row,where,value,unit,netlist"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != 5} {
+            error "garbled line in $path: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp {^\w+$} $row] || $where eq "" || ![is_number $value] || $netlist eq ""} {
+            error "garbled line in $path: $line"
+        }
+        lappend rows [dict create row $row where $where value [expr {double($value)}] unit $unit netlist $netlist]
+    }
+    return $rows
+}
+
+# spec/table.md, by each row's about text
+proc datasheet::read_table {path} {
+    set lines [split [string trim [slurp $path "table"]] \n]
+    if {![string match "| Row | Limit | Worst | Unit | Where |*" [lindex $lines 0]]} {
+        error "$path has no table of rows"
+    }
+    set found {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            error "garbled line in $path: $line"
+        }
+        dict set found [lindex $cells 0] [dict create limit [lindex $cells 1] unit [lindex $cells 3] status [lindex $cells 7]]
+    }
+    return $found
+}
+
+# one TOML value of the kinds that the configurations use
+proc datasheet::toml_value {text path} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
+        return [subst -nocommands -novariables $inner]
+    }
+    if {[is_number $text]} {
+        return $text
+    }
+    if {$text in {true false}} {
+        return $text
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set items {}
+        foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s][^,]*} $inner] {
+            lappend items [toml_value $item $path]
+        }
+        return $items
+    }
+    if {[regexp {^\{.*\}$} $text]} {
+        return $text
+    }
+    error "unread value in $path: $text"
+}
+
+# drops a comment that stands outside every string
+proc datasheet::toml_strip {line} {
+    set inside 0
+    set index 0
+    foreach character [split $line ""] {
+        if {$character eq "\"" && ($index == 0 || [string index $line $index-1] ne "\\")} {
+            set inside [expr {!$inside}]
+        } elseif {$character eq "#" && !$inside} {
+            return [string range $line 0 $index-1]
+        }
+        incr index
+    }
+    return $line
+}
+
+# [[spec]], [[corner]] and [[bench]] tables of a configuration and of the file it includes;
+# each row remembers the file that gave it
+proc datasheet::read_config {path} {
+    variable root
+    set full [file join $root $path]
+    set text [slurp $full "configuration"]
+    set config [dict create rows {} corners {} benches {} extracted {}]
+    set table ""
+    set entry {}
+    set lines [split $text \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [string trim [toml_strip [lindex $lines $index]]]
+        if {$line eq ""} {
+            continue
+        }
+        # an array may run over several lines
+        while {[regexp {^\w+\s*=\s*\[} $line] && [regexp -all {\[} $line] > [regexp -all {\]} $line]} {
+            incr index
+            if {$index >= [llength $lines]} {
+                error "unclosed array in $path"
+            }
+            append line " " [string trim [toml_strip [lindex $lines $index]]]
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
+            set config [toml_close $config $table $entry $path]
+            set table $name
+            set entry {}
+            continue
+        }
+        if {![regexp {^([\w.]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "unread line in $path: $line"
+        }
+        if {$table eq "" && $key eq "include"} {
+            set included [read_config [toml_value $value $path]]
+            foreach part {rows corners benches} {
+                dict lappend config $part {*}[dict get $included $part]
+            }
+            continue
+        }
+        dict set entry $key [toml_value $value $path]
+    }
+    return [toml_close $config $table $entry $path]
+}
+
+proc datasheet::toml_close {config table entry path} {
+    switch -- $table {
+        spec {
+            foreach key {name figure} {
+                if {![dict exists $entry $key]} {
+                    error "a row in $path has no $key"
+                }
+            }
+            if {![dict exists $entry min] && ![dict exists $entry max]} {
+                error "row [dict get $entry name] in $path has no limit"
+            }
+            dict set entry file $path
+            dict lappend config rows $entry
+        }
+        corner {
+            dict lappend config corners [dict get $entry name]
+        }
+        bench {
+            dict lappend config benches [dict get $entry name]
+        }
+        cell - library {
+            if {[dict exists $entry extracted]} {
+                dict set config extracted [dict get $entry extracted]
+            }
+        }
+    }
+    return $config
+}
+
+# every value printed as 'name = number' in a simulator or command log, in order
+proc datasheet::printed {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            if {![is_number $value]} {
+                error "$name = $value is no number"
+            }
+            lappend found [expr {double($value)}]
+        }
+    }
+    return $found
+}
+
+proc datasheet::printed_once {text name path} {
+    set found [printed $text $name]
+    if {[llength $found] != 1} {
+        error "$path prints $name [llength $found] times, not once"
+    }
+    return [lindex $found 0]
+}
+
+# the log of one bench at one corner of a run
+proc datasheet::bench_log {run bench corner} {
+    set folder [file join $run afe spec $bench $corner]
+    if {![file isdirectory $folder]} {
+        error "the run has no folder $folder"
+    }
+    set logs [lmap name {command.log run.log} {
+        expr {[file exists [file join $folder $name]] ? [file join $folder $name] : [continue]}
+    }]
+    if {[llength $logs] != 1} {
+        error "$folder holds [llength $logs] logs, not one"
+    }
+    set path [lindex $logs 0]
+    return [list $path [slurp $path "bench log"]]
+}
+
+# a wrdata file of the trim bench as {time_us value_mv} pairs against the baseline before its pulses
+proc datasheet::pulse_data {path} {
+    set wave [measure::read_wrdata $path]
+    set baseline [trim::baseline $wave $trim::train_start]
+    return [lmap time [dict get $wave time] value [dict get $wave value] {
+        list [expr {1e6 * $time}] [expr {1e3 * ($value - $baseline)}]
+    }]
+}
+
+proc datasheet::number {value} {
+    if {$value == 0} {
+        return 0
+    }
+    return [format %.4g $value]
+}
+
+proc datasheet::limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "at least [format %g [dict get $row min]]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "at most [format %g [dict get $row max]]"
+    }
+    return [join $parts ", "]
+}
+
+proc datasheet::within {row value} {
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        return 0
+    }
+    if {[dict exists $row max] && $value > [dict get $row max]} {
+        return 0
+    }
+    return 1
+}
+
+# report.json's spec items, by name
+proc datasheet::report_items {report} {
+    set items {}
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] {
+            dict set items [dict get $item name] $item
+        }
+    }
+    return $items
+}
+
+# where the run took the core from: its own extraction or its schematic
+proc datasheet::netlist_source {folder} {
+    if {[file exists [file join $folder netlists core.spice]]} {
+        return extracted
+    }
+    if {[file exists [file join $folder netlists core.schematic.spice]]} {
+        return schematic
+    }
+    error "$folder holds no netlist of the core"
+}
+
+# one row's figure at each corner, its status and its source
+proc datasheet::judge {row corners values item source} {
+    set name [dict get $row name]
+    set mine [lmap entry $values {expr {[dict get $entry row] eq $name ? $entry : [continue]}}]
+    set cells {}
+    foreach corner $corners {
+        dict set cells $corner {}
+    }
+    # mismatch samples run at the typical corner alone
+    if {[dict exists $row corners]} {
+        set held [dict get $row corners]
+    } elseif {[dict exists $row samples]} {
+        set held {}
+    } else {
+        set held $corners
+    }
+
+    if {[llength $mine] == 0} {
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+        if {$item ne {} && [dict get $item status] in {pass}} {
+            error "row $name passed in the run but has no value in its values file"
+        }
+        if {$item eq {} && !$stretch} {
+            error "row $name has neither a value nor an item in the run's report"
+        }
+        set status "not measured"
+        if {$item ne {} && [dict get $item status] eq "error"} {
+            set status "not measured, the run failed"
+        }
+        return [dict create cells $cells status $status source $source]
+    }
+
+    set met 1
+    foreach corner $corners {
+        set here {}
+        foreach entry $mine {
+            if {[lindex [dict get $entry where] 0] eq $corner} {
+                lappend here [dict get $entry value]
+            }
+        }
+        if {$here eq {}} {
+            if {$corner in $held} {
+                error "row $name has no value at $corner"
+            }
+            continue
+        }
+        foreach value $here {
+            set met [expr {$met && [within $row $value]}]
+        }
+        set least [tcl::mathfunc::min {*}$here]
+        set greatest [tcl::mathfunc::max {*}$here]
+        if {$least == $greatest} {
+            dict set cells $corner [number $least]
+        } else {
+            dict set cells $corner "[number $least] to [number $greatest]"
+        }
+    }
+    foreach entry $mine {
+        if {[lindex [dict get $entry where] 0] ni $corners} {
+            error "row $name has a value at an unknown corner: [dict get $entry where]"
+        }
+    }
+
+    set status [expr {$met ? "met" : "missed"}]
+    if {[dict exists $row stretch] && [dict get $row stretch]} {
+        append status ", stretch"
+    } elseif {$item eq {}} {
+        error "row $name has values but no item in the run's report"
+    } else {
+        set judged [dict get $item status]
+        if {($met && $judged ne "pass") || (!$met && $judged ne "fail")} {
+            error "row $name is $status by its limit ([limit_text $row]) but $judged in the run"
+        }
+        if {!$met && [dict exists $item pending]} {
+            append status ", open"
+        }
+    }
+    return [dict create cells $cells status $status source $source]
+}
+
+# one configuration's run: provenance, report, values and its rows judged
+proc datasheet::load_run {run name} {
+    variable configs
+    variable sources
+    set folder [file join $run $name]
+    if {![file isdirectory $folder]} {
+        error "no run folder $folder"
+    }
+    set provenance [read_provenance [file join $run $name.run]]
+    set report [json::json2dict [slurp [file join $folder report.json] "report"]]
+    set config [read_config [dict get $configs $name]]
+    set corners [dict get $config corners]
+    if {$corners eq {}} {
+        error "[dict get $configs $name] names no corner"
+    }
+
+    # a run that left the spec group out has no values file, and none of its rows is measured
+    set measured [expr {"spec" ni [dict get $report not_run]}]
+    set values {}
+    set table {}
+    if {$measured} {
+        set values [read_values [file join $folder spec values.csv]]
+        set table [read_table [file join $folder spec table.md]]
+        set view [netlist_source $folder]
+    } else {
+        set view [expr {[dict get $config extracted] ne {} ? "extracted" : "schematic"}]
+    }
+
+    set names [lmap row [dict get $config rows] {dict get $row name}]
+    foreach entry $values {
+        if {[dict get $entry row] ni $names} {
+            error "the run's values hold row [dict get $entry row], which [dict get $configs $name] does not have"
+        }
+    }
+
+    set items [report_items $report]
+    set judged {}
+    foreach row [dict get $config rows] {
+        set row_name [dict get $row name]
+        set source [dict get $sources $name $view]
+        if {[lindex [split [dict get $row figure] .] 0] eq "model"} {
+            set source [dict get $sources $name model]
+        }
+        if {!$measured} {
+            set cells [dict create {*}[concat {*}[lmap corner $corners {list $corner {}}]]]
+            set found [dict create cells $cells status "not measured, the run left the spec group out" source $source]
+        } else {
+            if {![dict exists $table [dict get $row about]]} {
+                error "row $row_name of [dict get $configs $name] is not in the run's table, so the run is of another configuration"
+            }
+            set limit [dict get $table [dict get $row about] limit]
+            if {$limit ne [limit_text $row]} {
+                error "row $row_name has the limit [limit_text $row] in [dict get $configs $name] but $limit in the run"
+            }
+            set item [expr {[dict exists $items $row_name] ? [dict get $items $row_name] : {}}]
+            set found [judge $row $corners $values $item $source]
+        }
+        lappend judged [dict merge $row $found]
+    }
+    return [dict create name $name folder $folder provenance $provenance report $report \
+        config $config corners $corners rows $judged measured $measured]
+}
+
+# rst helpers
+proc datasheet::cell {text} {
+    set text [string map {\\ \\\\ * \\* ` \\` | \\|} $text]
+    if {[regexp {^[-+] } $text]} {
+        set text "\\$text"
+    }
+    return $text
+}
+
+proc datasheet::list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [list $header {*}$rows] {
+        set first 1
+        foreach text $row {
+            lappend lines [expr {$first ? "   * - " : "     - "}][cell $text]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::run_line {loaded} {
+    set provenance [dict get $loaded provenance]
+    set tree [expr {[dict get $provenance clean] eq "yes" ? "clean tree" : "tree with local changes"}]
+    set line "From ``[dict get $provenance command]`` at commit [string range [dict get $provenance commit] 0 6]\
+        ($tree), [lindex [split [dict get $provenance date] T] 0], verdict [dict get $loaded report verdict]."
+    if {[dict exists $provenance note]} {
+        append line " [string toupper [string index [dict get $provenance note] 0]][string range [dict get $provenance note] 1 end]."
+    }
+    return $line
+}
+
+# the run named in a plot's caption
+proc datasheet::caption_run {loaded} {
+    set provenance [dict get $loaded provenance]
+    set text "``[dict get $provenance command]``, commit [string range [dict get $provenance commit] 0 6],\
+        [lindex [split [dict get $provenance date] T] 0]"
+    if {[dict exists $provenance note]} {
+        append text ", with the note under the tables"
+    }
+    return $text
+}
+
+proc datasheet::part {name text} {
+    return ".. part: $name\n\n$text\n\n.. end: $name\n"
+}
+
+proc datasheet::rows_table {loaded file} {
+    set corners [dict get $loaded corners]
+    set rows {}
+    foreach row [dict get $loaded rows] {
+        if {$file ne {} && [dict get $row file] ne $file} {
+            continue
+        }
+        set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+        set line [list [dict get $row name] [dict get $row about] "[limit_text $row]$unit"]
+        foreach corner $corners {
+            lappend line [dict get $row cells $corner]
+        }
+        lappend line [dict get $row status] [dict get $row source]
+        lappend rows $line
+    }
+    return "[list_table [list row description limit {*}$corners status from] $rows]\n\n[run_line $loaded]"
+}
+
+# the trim bench's figures at each corner
+proc datasheet::trim_figures {run corners} {
+    set figures {}
+    foreach corner $corners {
+        lassign [bench_log $run trim $corner] path text
+        set found [dict create folder [file dirname $path]]
+        foreach name {peak_code pzc_code rate_change_pct amplitude_change_pct full_scale_change_low_pct full_scale_change_high_pct} {
+            dict set found $name [printed_once $text $name $path]
+        }
+        set peak [dict get $found peak_code]
+        set code [dict get $found pzc_code]
+        if {$peak != int($peak) || $peak < 0 || $peak > 3 || $code != int($code) || $code < 0 || $code > 15} {
+            error "$path gives the codes $peak and $code, outside the trim's range"
+        }
+        dict set found peak_code [expr {int($peak)}]
+        dict set found pzc_code [expr {int($code)}]
+        set times {}
+        foreach peak_code {0 1 2 3} {
+            lappend times [printed_once $text peaking_time_code${peak_code}_ns $path]
+        }
+        dict set found peaking_times $times
+        set tails {}
+        foreach {line trial value} [regexp -all -inline -line "^\\s*tail_code(\\d+)_uv\\s*=\\s*(\\S+)" $text] {
+            if {![is_number $value]} {
+                error "$path prints tail_code${trial}_uv = $value, which is no number"
+            }
+            lappend tails $trial [expr {double($value)}]
+        }
+        if {$tails eq {}} {
+            error "$path prints no tail of the search"
+        }
+        dict set found tails $tails
+        set changes [printed $text train_pulse_change_pct]
+        if {[llength $changes] < 2} {
+            error "$path prints no pulse changes of the 500 kHz train"
+        }
+        dict set found changes $changes
+        dict set figures $corner $found
+    }
+    return $figures
+}
+
+# make trim-resolution's log: the tail at every code in the search's window
+proc datasheet::resolution_curve {folder} {
+    set provenance [read_provenance [file join $folder resolution.run]]
+    set path [file join $folder resolution.log]
+    set text [slurp $path "trim resolution log"]
+    lassign $trim::window from to
+    set label w[expr {round($from * 1e9)}]_[expr {round($to * 1e9)}]
+    set curve {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend curve $code [printed_once $text ${label}_code${code}_uv $path]
+    }
+    return [dict create curve $curve provenance $provenance]
+}
+
+proc datasheet::write {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+proc datasheet::write_data {path pairs} {
+    write $path "[join [lmap pair $pairs {join $pair " "}] \n]\n"
+}
+
+proc datasheet::gnuplot {dir name lines} {
+    set script [file join $dir $name.gp]
+    write $script [join [list "set terminal png size 640,400 notruecolor" "set output '$name.png'" "set grid" {*}$lines] \n]\n
+    if {[catch {exec sh -c {cd "$1" && gnuplot "$2"} sh $dir $name.gp 2>@1} output]} {
+        error "gnuplot failed on $name: $output"
+    }
+    set png [file join $dir $name.png]
+    if {![file exists $png] || [file size $png] == 0} {
+        error "gnuplot wrote no $name.png"
+    }
+    return $png
+}
+
+proc datasheet::curves {files titles {style "with lines"}} {
+    set parts [lmap file $files title $titles {format {'%s' using 1:2 %s title '%s'} [file tail $file] $style $title}]
+    return "plot [join $parts {, }]"
+}
+
+proc datasheet::figure {name caption} {
+    return ".. figure:: datasheet/$name.png\n\n   $caption"
+}
+
+# a bound of one of the front end's rows, for the plots
+proc datasheet::bound {afe name key} {
+    foreach row [dict get $afe rows] {
+        if {[dict get $row name] eq $name && [dict exists $row $key]} {
+            return [dict get $row $key]
+        }
+    }
+    error "the front end has no row $name with a $key"
+}
+
+# every plot, each written into dir; returns the rst of the figures
+proc datasheet::plots {dir run afe trim resolution} {
+    variable pulses
+    set corners [dict get $afe corners]
+    set named [caption_run $afe]
+    set figures {}
+
+    # pulse shapes in each gain
+    foreach {wave label} $pulses {
+        set files {}
+        foreach corner $corners {
+            set file [file join $dir ${wave}_$corner.dat]
+            write_data $file [pulse_data [file join [dict get $trim $corner folder] $wave.txt]]
+            lappend files $file
+        }
+        gnuplot $dir $wave [list "set xlabel 'time (us)'" "set ylabel 'out less baseline (mV)'" "set xrange \[0:3\]" \
+            [curves $files $corners]]
+        lappend figures [figure $wave "Pulse at out, $label, Cdet 20 pF, with the codes that the trim picks at each corner.\
+            Trim bench on the extracted core, [join $corners {, }], $named."]
+    }
+
+    # peaking time against its code
+    set files {}
+    foreach corner $corners {
+        set file [file join $dir peaking_$corner.dat]
+        set pairs {}
+        foreach code {0 1 2 3} time [dict get $trim $corner peaking_times] {
+            lappend pairs [list $code $time]
+        }
+        write_data $file $pairs
+        lappend files $file
+    }
+    gnuplot $dir peaking_codes [list "set xlabel 'peaking-time code'" "set ylabel 'peaking time (ns)'" "set xtics 1" \
+        "set xrange \[-0.2:3.2\]" "set key top left" \
+        "[curves $files $corners {with linespoints}], [bound $afe peaking_time min] with lines lc rgb 'gray50' title 'limits',\
+        [bound $afe peaking_time max] with lines lc rgb 'gray50' notitle"]
+    lappend figures [figure peaking_codes "Peaking time against the peaking-time code, low gain, 2 pC through the test input, Cdet 20 pF.\
+        Trim bench on the extracted core, [join $corners {, }], $named."]
+
+    # enc against cdet, at the corners where the noise bench ran
+    set files {}
+    set titles {}
+    foreach corner $corners {
+        if {![file isdirectory [file join $run afe spec noise $corner]]} {
+            continue
+        }
+        lassign [bench_log $run noise $corner] path text
+        set pairs {}
+        foreach cdet {10 20 30} name {enc_10p_fc enc_fc enc_30p_fc} {
+            lappend pairs [list $cdet [printed_once $text $name $path]]
+        }
+        set file [file join $dir enc_$corner.dat]
+        write_data $file $pairs
+        lappend files $file
+        lappend titles $corner
+    }
+    if {$files eq {}} {
+        error "the run has no noise bench at any corner"
+    }
+    write_data [file join $dir enc_limit.dat] [list [list 20 [bound $afe enc max]]]
+    gnuplot $dir enc [list "set xlabel 'Cdet (pF)'" "set ylabel 'ENC (fC rms)'" "set xrange \[5:35\]" "set yrange \[0:0.35\]" \
+        "set key top left" "[curves $files $titles {with linespoints}], 'enc_limit.dat' using 1:2 with points pt 6 ps 2 title 'limit'"]
+    lappend figures [figure enc "Equivalent noise charge against detector capacitance, high gain, from .noise.\
+        Noise bench on the extracted core, [join $titles {, }], $named."]
+
+    # inl residuals, at the corners where the linearity bench ran
+    set files {}
+    set titles {}
+    foreach corner $corners {
+        if {![file isdirectory [file join $run afe spec linearity $corner]]} {
+            continue
+        }
+        lassign [bench_log $run linearity $corner] path text
+        set charges [printed $text {inl_charge_\d+_pc}]
+        set residuals [printed $text {inl_residual_\d+_pct}]
+        if {[llength $charges] < 2 || [llength $charges] != [llength $residuals]} {
+            error "$path prints [llength $charges] charges and [llength $residuals] residuals of the INL"
+        }
+        set file [file join $dir inl_$corner.dat]
+        write_data $file [lmap charge $charges residual $residuals {list $charge $residual}]
+        lappend files $file
+        lappend titles $corner
+    }
+    if {$files eq {}} {
+        error "the run has no linearity bench at any corner"
+    }
+    set limit [bound $afe inl max]
+    gnuplot $dir inl [list "set xlabel 'charge (pC)'" "set ylabel 'residual (% of full scale)'" "set xrange \[0:4.2\]" \
+        "set yrange \[[expr {-1.2 * $limit}]:[expr {1.2 * $limit}]\]" \
+        "[curves $files $titles {with linespoints}], $limit with lines lc rgb 'gray50' title 'limits', -$limit with lines lc rgb 'gray50' notitle"]
+    lappend figures [figure inl "Residual of the pulse height from its least-squares line, low gain, Cdet 20 pF.\
+        Linearity bench on the extracted core, [join $titles {, }], $named."]
+
+    # the 500 kHz train, its waveform at the first corner alone because the corners' pulses overlap
+    set first [lindex $corners 0]
+    set file [file join $dir train_$first.dat]
+    write_data $file [pulse_data [file join [dict get $trim $first folder] train_0.txt]]
+    gnuplot $dir train [list "set xlabel 'time (us)'" "set ylabel 'out less baseline (mV)'" "set key off" [curves $file $first]]
+    lappend figures [figure train "Train of 30 pulses of 2 pC at 500 kHz, low gain, Cdet 20 pF, after trim.\
+        Trim bench on the extracted core, $first, $named."]
+    set changes {}
+    foreach corner $corners {
+        set file [file join $dir train_change_$corner.dat]
+        set index 0
+        write_data $file [lmap change [dict get $trim $corner changes] {list [incr index] $change}]
+        lappend changes $file
+    }
+    gnuplot $dir train_change [list "set xlabel 'pulse'" "set ylabel 'change against the first pulse (%)'" "set key bottom right" \
+        [curves $changes $corners {with linespoints}]]
+    lappend figures [figure train_change "Height of each pulse of the 500 kHz train against the first, which is the single-pulse reference.\
+        Trim bench on the extracted core, [join $corners {, }], $named."]
+
+    # tail against pzc code
+    set files {}
+    foreach corner $corners {
+        set file [file join $dir tail_$corner.dat]
+        set pairs [lsort -integer -index 0 [lmap {code tail} [dict get $trim $corner tails] {list $code $tail}]]
+        write_data $file $pairs
+        lappend files $file
+    }
+    set plot [curves $files $corners {with linespoints}]
+    lassign $trim::window from to
+    set caption "Tail of the search train in the window [format %g [expr {1e6 * $from}]] to [format %g [expr {1e6 * $to}]] us\
+        after each step against the PZC code, at the codes that the search tried.\
+        Trim bench on the extracted core, [join $corners {, }], $named."
+    if {$resolution ne {}} {
+        set file [file join $dir tail_resolution.dat]
+        write_data $file [lmap {code tail} [dict get $resolution curve] {list $code $tail}]
+        append plot ", 'tail_resolution.dat' using 1:2 with lines lc rgb 'black' title 'every code'"
+        set provenance [dict get $resolution provenance]
+        append caption " The curve over every code is from ``[dict get $provenance command]``,\
+            commit [string range [dict get $provenance commit] 0 6], [lindex [split [dict get $provenance date] T] 0]."
+    }
+    gnuplot $dir tail [list "set xlabel 'PZC code'" "set ylabel 'tail (uV)'" "set xrange \[-0.5:15.5\]" "set xtics 2" \
+        "set key bottom left" "$plot, 0 with lines lc rgb 'gray50' notitle"]
+    lappend figures [figure tail $caption]
+
+    return [join $figures \n\n]
+}
+
+proc datasheet::trim_table {afe trim} {
+    set rows {}
+    foreach corner [dict get $afe corners] {
+        set found [dict get $trim $corner]
+        set tried [lmap {code tail} [dict get $found tails] {set code}]
+        lappend rows [list $corner [dict get $found peak_code] [dict get $found pzc_code] [join $tried {, }]]
+    }
+    return "[list_table {corner {peaking-time code} {PZC code} {PZC codes tried, in order}} $rows]\n\n[run_line $afe]"
+}
+
+proc datasheet::rate_table {afe trim} {
+    set rows {}
+    foreach corner [dict get $afe corners] {
+        set found [dict get $trim $corner]
+        lappend rows [list $corner [number [dict get $found amplitude_change_pct]] [number [dict get $found rate_change_pct]] \
+            [number [dict get $found full_scale_change_low_pct]] [number [dict get $found full_scale_change_high_pct]]]
+    }
+    set header {corner {500 kHz, 2 pC, against a single pulse (%)} {1 MHz, 2 pC, against 0.2 pC (%)}
+        {500 kHz, 4 pC, against 0.4 pC (%)} {500 kHz, 200 fC, against 20 fC (%)}}
+    return "[list_table $header $rows]\n\n[run_line $afe]"
+}
+
+proc datasheet::power_table {afe} {
+    set rows {}
+    foreach corner [dict get $afe corners] {
+        set folder [file join [dict get $afe folder] spec power $corner]
+        if {![file isdirectory $folder]} {
+            continue
+        }
+        lassign [bench_log [file dirname [dict get $afe folder]] power $corner] path text
+        set current [expr {-1e3 * [printed_once $text supply_current $path]}]
+        set power [printed_once $text power_mw $path]
+        lappend rows [list $corner [number $current] [number $power]]
+    }
+    if {$rows eq {}} {
+        error "the run has no power bench at any corner"
+    }
+    return "[list_table {corner {supply current (mA)} {power (mW)}} $rows]\n\n[run_line $afe]"
+}
+
+proc datasheet::area_text {core} {
+    set report [dict get $core report]
+    if {"lvs" in [dict get $report not_run]} {
+        return "The run left LVS out, so it gives no area of the drawn core.\n\n[run_line $core]"
+    }
+    if {![dict exists $report figures core.area_um2]} {
+        error "the core's run ran LVS but gives no core.area_um2"
+    }
+    set area [dict get $report figures core.area_um2]
+    return "[list_table {cell {area (um2)} {area (mm2)}} [list [list core [number $area] [number [expr {$area / 1e6}]]]]]\n\n[run_line $core]"
+}
+
+proc datasheet::generate {run resolution doc} {
+    variable root
+    if {![file isdirectory $run]} {
+        error "no run folder $run"
+    }
+    set afe [load_run $run afe]
+    set core [load_run $run core]
+    set trim [trim_figures $run [dict get $afe corners]]
+    set curve {}
+    if {$resolution ne {}} {
+        set curve [resolution_curve $resolution]
+    }
+
+    # everything goes into a fresh folder first, so that a failed run leaves doc/ as it was
+    set scratch [file join $root build datasheet.new]
+    file delete -force $scratch
+    file mkdir [file join $scratch datasheet]
+    set data [file join $scratch data]
+    file mkdir $data
+
+    set figures [plots $data $run $afe $trim $curve]
+    foreach png [glob -directory $data *.png] {
+        file rename $png [file join $scratch datasheet]
+    }
+
+    set afe_provenance [dict get $afe provenance]
+    set core_provenance [dict get $core provenance]
+    set heading ".. scripts/datasheet.tcl writes this file from the sign-off runs in $run\
+        (afe at commit [string range [dict get $afe_provenance commit] 0 6], [dict get $afe_provenance date],\
+        core at commit [string range [dict get $core_provenance commit] 0 6], [dict get $core_provenance date])."
+    set text [join [list $heading \
+        [part "trim codes" [trim_table $afe $trim]] \
+        [part "specification" [rows_table $afe signoff/afe.limits.toml]] \
+        [part "budgets" [rows_table $afe [dict get $datasheet::configs afe]]] \
+        [part "drawn core" [rows_table $core {}]] \
+        [part "rate" [rate_table $afe $trim]] \
+        [part "power" [power_table $afe]] \
+        [part "area" [area_text $core]] \
+        [part "plots" $figures]] \n\n]
+    write [file join $scratch datasheet_tables.rst] $text
+
+    # into doc/, the old plots kept aside until the new ones are in place
+    set target [file join $doc datasheet]
+    set old [file join $root build datasheet.old]
+    file delete -force $old
+    if {[file exists $target]} {
+        file rename $target $old
+    }
+    file rename [file join $scratch datasheet] $target
+    file rename -force [file join $scratch datasheet_tables.rst] [file join $doc datasheet_tables.rst]
+    file delete -force $old $scratch
+    puts "datasheet: [llength [glob -directory $target *.png]] plots and [file join $doc datasheet_tables.rst] from $run"
+}
+
+proc datasheet::main {arguments} {
+    variable root
+    set options [dict create -run "" -resolution "" -doc [file join $root doc]]
+    if {[llength $arguments] % 2} {
+        fail "usage: datasheet.tcl -run FOLDER ?-resolution FOLDER? ?-doc FOLDER?"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            fail "unknown option $key; usage: datasheet.tcl -run FOLDER ?-resolution FOLDER? ?-doc FOLDER?"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options -run] eq ""} {
+        fail "no run folder given (-run)"
+    }
+    if {[catch {generate [dict get $options -run] [dict get $options -resolution] [dict get $options -doc]} message]} {
+        fail $message
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    datasheet::main $argv
+}
