@@ -61,7 +61,7 @@ Operating conditions
    * - load on out
      - up to 2 pF
 
-Every figure is judged at three corners:
+Every figure is simulated at three corners:
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +111,15 @@ The trim runs once per die, in low gain with the detector connected, and sets bo
 Results
 -------
 
-Every row of the front end's configuration is run with the core from its extraction and the bias, feedback bias and shaper from their schematics, all as transistors ("extracted core" below). The rows of the drawn core are run on its extraction alone. The row model_agreement compares the Verilog-A model with the transistors. A corner that a row is not held at is left empty, and a row for which the run has no figure yet is printed as not measured. "Open" marks a missed row that stands on the list of open items.
+Every row of the front end's configuration is run with the core from its extraction and the bias, feedback bias and shaper from their schematics, all as transistors ("extracted core" below). The rows of the drawn core are run on its extraction alone. The row model_agreement compares the Verilog-A model with the transistors. Each cell gives the least and greatest figure of the row at that corner, and a corner at which the run has no figure is left empty. The limit and the status of each row are taken from the sign-off run's table and printed as it gives them. "Open" beside a row's name marks a row that the run's report lists as an open item.
 
-The rows of the specification:
-
-.. include:: datasheet_tables.rst
-   :start-after: .. part: specification
-   :end-before: .. end: specification
-
-The budgets of the design, held like the specification's rows:
+The rows of the specification and the budgets of the design, in the order of the run's table:
 
 .. include:: datasheet_tables.rst
-   :start-after: .. part: budgets
-   :end-before: .. end: budgets
+   :start-after: .. part: front end
+   :end-before: .. end: front end
+
+The status reads "on the schematic" for these rows because the bias, feedback bias and shaper are simulated from their schematics, although the core in each of them is its extraction.
 
 The rows of the drawn core:
 

@@ -8,8 +8,6 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    variable configs {afe signoff/afe.toml core signoff/core.toml}
-
     # what the trim bench's waveforms hold
     variable pulses {
         peaking_0 {high gain, 100 fC}
@@ -18,8 +16,8 @@ namespace eval datasheet {
 
     # what each configuration's figures are simulated on
     variable sources {
-        afe {extracted "extracted core" schematic schematic model model}
-        core {extracted extraction schematic schematic model model}
+        afe {extracted "extracted core" schematic schematic}
+        core {extracted extraction schematic schematic}
     }
 }
 
@@ -99,134 +97,125 @@ proc datasheet::read_values {path} {
     return $rows
 }
 
-# spec/table.md, by each row's about text
+# report.json of a run
+proc datasheet::read_report {path} {
+    set text [slurp $path "report"]
+    if {[catch {json::json2dict $text} report]} {
+        error "garbled report $path: $report"
+    }
+    foreach key {verdict not_run checks} {
+        if {[catch {dict exists $report $key} found] || !$found} {
+            error "garbled report $path: it gives no $key"
+        }
+    }
+    return $report
+}
+
+# spec/table.md, its lines in order
 proc datasheet::read_table {path} {
     set lines [split [string trim [slurp $path "table"]] \n]
-    if {![string match "| Row | Limit | Worst | Unit | Where |*" [lindex $lines 0]]} {
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+        || ![regexp {^\|(---\|){8}$} [lindex $lines 1]]} {
         error "$path has no table of rows"
     }
     set found {}
     foreach line [lrange $lines 2 end] {
-        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
-        if {[llength $cells] != 8} {
+        # the tool escapes a bar inside a cell
+        set cells [lmap cell [split [string map {\\| \x01} [string trim $line |]] |] {
+            string map {\x01 |} [string trim $cell]
+        }]
+        if {![string match "|*|" $line] || [llength $cells] != 8 || [lindex $cells 7] eq ""} {
             error "garbled line in $path: $line"
         }
-        dict set found [lindex $cells 0] [dict create limit [lindex $cells 1] unit [lindex $cells 3] status [lindex $cells 7]]
+        lassign $cells about limit worst unit where least greatest status
+        lappend found [dict create about $about limit $limit unit $unit status $status]
     }
     return $found
 }
 
-# one TOML value of the kinds that the configurations use
-proc datasheet::toml_value {text path} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
-        return [subst -nocommands -novariables $inner]
+# the table's lines named by the report: a binding row by its item, a stretch row by its note
+proc datasheet::spec_rows {report lines report_path table_path} {
+    if {![dict exists $report checks spec items]} {
+        error "$report_path has no items of the spec check"
     }
-    if {[is_number $text]} {
-        return $text
-    }
-    if {$text in {true false}} {
-        return $text
-    }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set items {}
-        foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s][^,]*} $inner] {
-            lappend items [toml_value $item $path]
+    set items {}
+    foreach item [dict get $report checks spec items] {
+        foreach key {name status text} {
+            if {[catch {dict exists $item $key} found] || !$found} {
+                error "an item of the spec check in $report_path has no $key"
+            }
         }
-        return $items
+        # an analog configuration adds an item for its corners after the rows, and ROW/schematic
+        # stands beside the row's own item until the layout exists
+        if {[dict get $item name] eq "corners" || [string match */* [dict get $item name]]} {
+            continue
+        }
+        lappend items $item
     }
-    if {[regexp {^\{.*\}$} $text]} {
-        return $text
+    set notes {}
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {[regexp {^stretch row (\w+), ([^:]+): } $note -> name status]} {
+                lappend notes [dict create name $name status $status]
+            }
+        }
     }
-    error "unread value in $path: $text"
-}
 
-# drops a comment that stands outside every string
-proc datasheet::toml_strip {line} {
-    set inside 0
+    set binding [lmap line $lines {expr {[string match "* (stretch)" [dict get $line status]] ? [continue] : $line}}]
+    if {[llength $binding] != [llength $items]} {
+        error "$table_path has [llength $binding] binding rows but $report_path has [llength $items] items of rows, so they cannot be matched"
+    }
+    set stretched [expr {[llength $lines] - [llength $binding]}]
+    if {$stretched != [llength $notes]} {
+        error "$table_path has $stretched stretch rows but $report_path has [llength $notes] notes of them, so they cannot be matched"
+    }
+
+    set rows {}
     set index 0
-    foreach character [split $line ""] {
-        if {$character eq "\"" && ($index == 0 || [string index $line $index-1] ne "\\")} {
-            set inside [expr {!$inside}]
-        } elseif {$character eq "#" && !$inside} {
-            return [string range $line 0 $index-1]
+    foreach line $lines {
+        set about [dict get $line about]
+        if {[string match "* (stretch)" [dict get $line status]]} {
+            set notes [lassign $notes note]
+            if {"[dict get $note status] (stretch)" ne [dict get $line status]} {
+                error "the line '$about' of $table_path and the note of [dict get $note name] in $report_path differ in status, so they cannot be matched"
+            }
+            lappend rows [dict merge $line [dict create name [dict get $note name] open 0]]
+            continue
         }
+        set item [lindex $items $index]
         incr index
+        if {[regexp {\((at (?:least|most) [^)]*)\)} [dict get $item text] -> limit] && $limit ne [dict get $line limit]} {
+            error "the line '$about' of $table_path and the item [dict get $item name] of $report_path differ in limit, so they cannot be matched"
+        }
+        lappend rows [dict merge $line [dict create name [dict get $item name] open [dict exists $item pending]]]
     }
-    return $line
+    return $rows
 }
 
-# [[spec]], [[corner]] and [[bench]] tables of a configuration and of the file it includes;
-# each row remembers the file that gave it
-proc datasheet::read_config {path} {
-    variable root
-    set full [file join $root $path]
-    set text [slurp $full "configuration"]
-    set config [dict create rows {} corners {} benches {} extracted {}]
-    set table ""
-    set entry {}
-    set lines [split $text \n]
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        set line [string trim [toml_strip [lindex $lines $index]]]
-        if {$line eq ""} {
-            continue
-        }
-        # an array may run over several lines
-        while {[regexp {^\w+\s*=\s*\[} $line] && [regexp -all {\[} $line] > [regexp -all {\]} $line]} {
-            incr index
-            if {$index >= [llength $lines]} {
-                error "unclosed array in $path"
-            }
-            append line " " [string trim [toml_strip [lindex $lines $index]]]
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
-            set config [toml_close $config $table $entry $path]
-            set table $name
-            set entry {}
-            continue
-        }
-        if {![regexp {^([\w.]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "unread line in $path: $line"
-        }
-        if {$table eq "" && $key eq "include"} {
-            set included [read_config [toml_value $value $path]]
-            foreach part {rows corners benches} {
-                dict lappend config $part {*}[dict get $included $part]
-            }
-            continue
-        }
-        dict set entry $key [toml_value $value $path]
-    }
-    return [toml_close $config $table $entry $path]
+proc datasheet::read_rows {report_path table_path} {
+    return [spec_rows [read_report $report_path] [read_table $table_path] $report_path $table_path]
 }
 
-proc datasheet::toml_close {config table entry path} {
-    switch -- $table {
-        spec {
-            foreach key {name figure} {
-                if {![dict exists $entry $key]} {
-                    error "a row in $path has no $key"
-                }
-            }
-            if {![dict exists $entry min] && ![dict exists $entry max]} {
-                error "row [dict get $entry name] in $path has no limit"
-            }
-            dict set entry file $path
-            dict lappend config rows $entry
+# the values of a run by row and corner as {least greatest}, and its corners in order
+proc datasheet::by_corner {values} {
+    set corners {}
+    set found {}
+    foreach entry $values {
+        set corner [lindex [split [dict get $entry where] " "] 0]
+        if {$corner ni $corners} {
+            lappend corners $corner
         }
-        corner {
-            dict lappend config corners [dict get $entry name]
+        set row [dict get $entry row]
+        set value [dict get $entry value]
+        if {[dict exists $found $row $corner]} {
+            lassign [dict get $found $row $corner] least greatest
+            set value [list [expr {min($least, $value)}] [expr {max($greatest, $value)}]]
+        } else {
+            set value [list $value $value]
         }
-        bench {
-            dict lappend config benches [dict get $entry name]
-        }
-        cell - library {
-            if {[dict exists $entry extracted]} {
-                dict set config extracted [dict get $entry extracted]
-            }
-        }
+        dict set found $row $corner $value
     }
-    return $config
+    return [list $corners $found]
 }
 
 # every value printed as 'name = number' in a simulator or command log, in order
@@ -283,38 +272,6 @@ proc datasheet::number {value} {
     return [format %.4g $value]
 }
 
-proc datasheet::limit_text {row} {
-    set parts {}
-    if {[dict exists $row min]} {
-        lappend parts "at least [format %g [dict get $row min]]"
-    }
-    if {[dict exists $row max]} {
-        lappend parts "at most [format %g [dict get $row max]]"
-    }
-    return [join $parts ", "]
-}
-
-proc datasheet::within {row value} {
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return 0
-    }
-    if {[dict exists $row max] && $value > [dict get $row max]} {
-        return 0
-    }
-    return 1
-}
-
-# report.json's spec items, by name
-proc datasheet::report_items {report} {
-    set items {}
-    if {[dict exists $report checks spec items]} {
-        foreach item [dict get $report checks spec items] {
-            dict set items [dict get $item name] $item
-        }
-    }
-    return $items
-}
-
 # where the run took the core from: its own extraction or its schematic
 proc datasheet::netlist_source {folder} {
     if {[file exists [file join $folder netlists core.spice]]} {
@@ -326,147 +283,47 @@ proc datasheet::netlist_source {folder} {
     error "$folder holds no netlist of the core"
 }
 
-# one row's figure at each corner, its status and its source
-proc datasheet::judge {row corners values item source} {
-    set name [dict get $row name]
-    set mine [lmap entry $values {expr {[dict get $entry row] eq $name ? $entry : [continue]}}]
-    set cells {}
-    foreach corner $corners {
-        dict set cells $corner {}
-    }
-    # mismatch samples run at the typical corner alone
-    if {[dict exists $row corners]} {
-        set held [dict get $row corners]
-    } elseif {[dict exists $row samples]} {
-        set held {}
-    } else {
-        set held $corners
-    }
-
-    if {[llength $mine] == 0} {
-        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
-        if {$item ne {} && [dict get $item status] in {pass}} {
-            error "row $name passed in the run but has no value in its values file"
-        }
-        if {$item eq {} && !$stretch} {
-            error "row $name has neither a value nor an item in the run's report"
-        }
-        set status "not measured"
-        if {$item ne {} && [dict get $item status] eq "error"} {
-            set status "not measured, the run failed"
-        }
-        return [dict create cells $cells status $status source $source]
-    }
-
-    set met 1
-    foreach corner $corners {
-        set here {}
-        foreach entry $mine {
-            if {[lindex [dict get $entry where] 0] eq $corner} {
-                lappend here [dict get $entry value]
-            }
-        }
-        if {$here eq {}} {
-            if {$corner in $held} {
-                error "row $name has no value at $corner"
-            }
-            continue
-        }
-        foreach value $here {
-            set met [expr {$met && [within $row $value]}]
-        }
-        set least [tcl::mathfunc::min {*}$here]
-        set greatest [tcl::mathfunc::max {*}$here]
-        if {$least == $greatest} {
-            dict set cells $corner [number $least]
-        } else {
-            dict set cells $corner "[number $least] to [number $greatest]"
-        }
-    }
-    foreach entry $mine {
-        if {[lindex [dict get $entry where] 0] ni $corners} {
-            error "row $name has a value at an unknown corner: [dict get $entry where]"
-        }
-    }
-
-    set status [expr {$met ? "met" : "missed"}]
-    if {[dict exists $row stretch] && [dict get $row stretch]} {
-        append status ", stretch"
-    } elseif {$item eq {}} {
-        error "row $name has values but no item in the run's report"
-    } else {
-        set judged [dict get $item status]
-        if {($met && $judged ne "pass") || (!$met && $judged ne "fail")} {
-            error "row $name is $status by its limit ([limit_text $row]) but $judged in the run"
-        }
-        if {!$met && [dict exists $item pending]} {
-            append status ", open"
-        }
-    }
-    return [dict create cells $cells status $status source $source]
-}
-
-# one configuration's run: provenance, report, values and its rows judged
+# one configuration's run: provenance, report, and its rows with their figures at each corner
 proc datasheet::load_run {run name} {
-    variable configs
     variable sources
     set folder [file join $run $name]
     if {![file isdirectory $folder]} {
         error "no run folder $folder"
     }
     set provenance [read_provenance [file join $run $name.run]]
-    set report [json::json2dict [slurp [file join $folder report.json] "report"]]
-    set config [read_config [dict get $configs $name]]
-    set corners [dict get $config corners]
-    if {$corners eq {}} {
-        error "[dict get $configs $name] names no corner"
-    }
+    set report_path [file join $folder report.json]
+    set report [read_report $report_path]
+    set loaded [dict create name $name folder $folder provenance $provenance report $report \
+        corners {} rows {} measured 0 source {}]
 
-    # a run that left the spec group out has no values file, and none of its rows is measured
-    set measured [expr {"spec" ni [dict get $report not_run]}]
-    set values {}
-    set table {}
-    if {$measured} {
-        set values [read_values [file join $folder spec values.csv]]
-        set table [read_table [file join $folder spec table.md]]
-        set view [netlist_source $folder]
-    } else {
-        set view [expr {[dict get $config extracted] ne {} ? "extracted" : "schematic"}]
+    # a run that left the spec group out has no table
+    if {"spec" in [dict get $report not_run]} {
+        return $loaded
     }
-
-    set names [lmap row [dict get $config rows] {dict get $row name}]
-    foreach entry $values {
-        if {[dict get $entry row] ni $names} {
-            error "the run's values hold row [dict get $entry row], which [dict get $configs $name] does not have"
+    set table_path [file join $folder spec table.md]
+    set rows [spec_rows $report [read_table $table_path] $report_path $table_path]
+    set values_path [file join $folder spec values.csv]
+    lassign [by_corner [read_values $values_path]] corners found
+    set names [lmap row $rows {dict get $row name}]
+    foreach row [dict keys $found] {
+        if {$row ni $names} {
+            error "$values_path holds row $row, which $table_path does not have"
         }
     }
-
-    set items [report_items $report]
-    set judged {}
-    foreach row [dict get $config rows] {
-        set row_name [dict get $row name]
-        set source [dict get $sources $name $view]
-        if {[lindex [split [dict get $row figure] .] 0] eq "model"} {
-            set source [dict get $sources $name model]
-        }
-        if {!$measured} {
-            set cells [dict create {*}[concat {*}[lmap corner $corners {list $corner {}}]]]
-            set found [dict create cells $cells status "not measured, the run left the spec group out" source $source]
-        } else {
-            if {![dict exists $table [dict get $row about]]} {
-                error "row $row_name of [dict get $configs $name] is not in the run's table, so the run is of another configuration"
+    set rows [lmap row $rows {
+        set cells {}
+        foreach corner $corners {
+            set text ""
+            if {[dict exists $found [dict get $row name] $corner]} {
+                lassign [dict get $found [dict get $row name] $corner] least greatest
+                set text [expr {$least == $greatest ? [number $least] : "[number $least] to [number $greatest]"}]
             }
-            set limit [dict get $table [dict get $row about] limit]
-            if {$limit ne [limit_text $row]} {
-                error "row $row_name has the limit [limit_text $row] in [dict get $configs $name] but $limit in the run"
-            }
-            set item [expr {[dict exists $items $row_name] ? [dict get $items $row_name] : {}}]
-            set found [judge $row $corners $values $item $source]
+            lappend cells $text
         }
-        lappend judged [dict merge $row $found]
-    }
-    return [dict create name $name folder $folder provenance $provenance report $report \
-        config $config corners $corners rows $judged measured $measured]
+        dict merge $row [dict create cells $cells measured [dict exists $found [dict get $row name]]]
+    }]
+    return [dict merge $loaded [dict create corners $corners rows $rows measured 1 \
+        source [dict get $sources $name [netlist_source $folder]]]]
 }
 
 # rst helpers
@@ -516,22 +373,22 @@ proc datasheet::part {name text} {
     return ".. part: $name\n\n$text\n\n.. end: $name\n"
 }
 
-proc datasheet::rows_table {loaded file} {
-    set corners [dict get $loaded corners]
+proc datasheet::rows_table {loaded} {
+    if {![dict get $loaded measured]} {
+        return "The run left the spec group out, so it gives no row.\n\n[run_line $loaded]"
+    }
     set rows {}
     foreach row [dict get $loaded rows] {
-        if {$file ne {} && [dict get $row file] ne $file} {
-            continue
+        set name [dict get $row name]
+        if {[dict get $row open]} {
+            append name " (open)"
         }
-        set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-        set line [list [dict get $row name] [dict get $row about] "[limit_text $row]$unit"]
-        foreach corner $corners {
-            lappend line [dict get $row cells $corner]
-        }
-        lappend line [dict get $row status] [dict get $row source]
-        lappend rows $line
+        set unit [expr {[dict get $row unit] ne "" ? " [dict get $row unit]" : ""}]
+        set source [expr {[dict get $row measured] ? [dict get $loaded source] : ""}]
+        lappend rows [list $name [dict get $row about] "[dict get $row limit]$unit" {*}[dict get $row cells] \
+            [dict get $row status] $source]
     }
-    return "[list_table [list row description limit {*}$corners status from] $rows]\n\n[run_line $loaded]"
+    return "[list_table [list row description limit {*}[dict get $loaded corners] status from] $rows]\n\n[run_line $loaded]"
 }
 
 # the trim bench's figures at each corner
@@ -622,14 +479,14 @@ proc datasheet::figure {name caption} {
     return ".. figure:: datasheet/$name.png\n\n   $caption"
 }
 
-# a bound of one of the front end's rows, for the plots
-proc datasheet::bound {afe name key} {
+# a bound of one of the front end's rows, for the plots, from the limit in the run's table
+proc datasheet::bound {afe name word} {
     foreach row [dict get $afe rows] {
-        if {[dict get $row name] eq $name && [dict exists $row $key]} {
-            return [dict get $row $key]
+        if {[dict get $row name] eq $name && [regexp "at $word ([number_pattern])" [dict get $row limit] -> value]} {
+            return $value
         }
     }
-    error "the front end has no row $name with a $key"
+    error "the front end's table gives row $name no limit of at $word"
 }
 
 # every plot, each written into dir; returns the rst of the figures
@@ -666,8 +523,8 @@ proc datasheet::plots {dir run afe trim resolution} {
     }
     gnuplot $dir peaking_codes [list "set xlabel 'peaking-time code'" "set ylabel 'peaking time (ns)'" "set xtics 1" \
         "set xrange \[-0.2:3.2\]" "set key top left" \
-        "[curves $files $corners {with linespoints}], [bound $afe peaking_time min] with lines lc rgb 'gray50' title 'limits',\
-        [bound $afe peaking_time max] with lines lc rgb 'gray50' notitle"]
+        "[curves $files $corners {with linespoints}], [bound $afe peaking_time least] with lines lc rgb 'gray50' title 'limits',\
+        [bound $afe peaking_time most] with lines lc rgb 'gray50' notitle"]
     lappend figures [figure peaking_codes "Peaking time against the peaking-time code, low gain, 2 pC through the test input, Cdet 20 pF.\
         Trim bench on the extracted core, [join $corners {, }], $named."]
 
@@ -691,7 +548,7 @@ proc datasheet::plots {dir run afe trim resolution} {
     if {$files eq {}} {
         error "the run has no noise bench at any corner"
     }
-    write_data [file join $dir enc_limit.dat] [list [list 20 [bound $afe enc max]]]
+    write_data [file join $dir enc_limit.dat] [list [list 20 [bound $afe enc most]]]
     gnuplot $dir enc [list "set xlabel 'Cdet (pF)'" "set ylabel 'ENC (fC rms)'" "set xrange \[5:35\]" "set yrange \[0:0.35\]" \
         "set key top left" "[curves $files $titles {with linespoints}], 'enc_limit.dat' using 1:2 with points pt 6 ps 2 title 'limit'"]
     lappend figures [figure enc "Equivalent noise charge against detector capacitance, high gain, from .noise.\
@@ -718,7 +575,7 @@ proc datasheet::plots {dir run afe trim resolution} {
     if {$files eq {}} {
         error "the run has no linearity bench at any corner"
     }
-    set limit [bound $afe inl max]
+    set limit [bound $afe inl most]
     gnuplot $dir inl [list "set xlabel 'charge (pC)'" "set ylabel 'residual (% of full scale)'" "set xrange \[0:4.2\]" \
         "set yrange \[[expr {-1.2 * $limit}]:[expr {1.2 * $limit}]\]" \
         "[curves $files $titles {with linespoints}], $limit with lines lc rgb 'gray50' title 'limits', -$limit with lines lc rgb 'gray50' notitle"]
@@ -830,6 +687,9 @@ proc datasheet::generate {run resolution doc} {
         error "no run folder $run"
     }
     set afe [load_run $run afe]
+    if {[dict get $afe corners] eq {}} {
+        error "the front end's run gives no value at any corner, so there is nothing to plot"
+    }
     set core [load_run $run core]
     set trim [trim_figures $run [dict get $afe corners]]
     set curve {}
@@ -856,9 +716,8 @@ proc datasheet::generate {run resolution doc} {
         core at commit [string range [dict get $core_provenance commit] 0 6], [dict get $core_provenance date])."
     set text [join [list $heading \
         [part "trim codes" [trim_table $afe $trim]] \
-        [part "specification" [rows_table $afe signoff/afe.limits.toml]] \
-        [part "budgets" [rows_table $afe [dict get $datasheet::configs afe]]] \
-        [part "drawn core" [rows_table $core {}]] \
+        [part "front end" [rows_table $afe]] \
+        [part "drawn core" [rows_table $core]] \
         [part "rate" [rate_table $afe $trim]] \
         [part "power" [power_table $afe]] \
         [part "area" [area_text $core]] \

@@ -76,41 +76,41 @@ test resolution-missing {a resolution folder without its log fails} -body {
     datasheet::resolution_curve $cases
 } -returnCodes error -match glob -result {no provenance file*}
 
-# configuration
-test config-known {the rows and corners of a configuration and of the file it includes read} -body {
-    set config [datasheet::read_config tests/cases/datasheet_config.toml]
-    set rows [dict get $config rows]
-    list [dict get $config corners] [lmap row $rows {dict get $row name}] [dict get [lindex $rows 0] corners] \
-        [dict get [lindex $rows 0] file] [datasheet::limit_text [lindex $rows 1]]
-} -result {{typical slow} {power ratio_centre} typical tests/cases/datasheet_limits.toml {at least 19.8, at most 20.2}}
+# the run's table and report
+test rows-known {every line of the table reads in order, named by its item or its stretch note, with the tool's status} -body {
+    set rows [datasheet::read_rows [file join $cases datasheet_report.json] [file join $cases datasheet_table.md]]
+    list [lmap row $rows {dict get $row name}] [lmap row $rows {dict get $row status}] \
+        [dict get [lindex $rows 0] limit] [lmap row $rows {dict get $row open}] [dict get [lindex $rows end] about]
+} -result {{peaking_time enc_stretch gain_change_to_high model_agreement}\
+ {{met on the schematic} {missed on the schematic (stretch)} {missed on the schematic} {not measured}}\
+ {at least 160, at most 240} {0 0 1 0} {peak amplitude of the Verilog-A model against the transistors | at 2 pC}}
 
-# judging a row
-set row {name peaking_time min 160 max 240 unit ns}
-set item {name peaking_time status pass}
+test rows-short {a table with fewer rows than the report has items fails} -body {
+    datasheet::read_rows [file join $cases datasheet_report.json] [file join $cases datasheet_table_short.md]
+} -returnCodes error -match glob -result {*has 1 binding rows but*has 3 items of rows, so they cannot be matched}
 
-test judge-range {several values at a corner give their range, in either order} -body {
+test rows-garbled-report {a garbled report fails} -body {
+    datasheet::read_rows [file join $cases datasheet_report_garbled.json] [file join $cases datasheet_table.md]
+} -returnCodes error -match glob -result {garbled report*}
+
+test rows-missing-table {a missing table fails} -body {
+    datasheet::read_rows [file join $cases datasheet_report.json] [file join $cases no_such_table.md]
+} -returnCodes error -match glob -result {no table at*}
+
+test rows-garbled-table {a line of the table with a cell too few fails} -body {
+    set path [makeFile "[join [lrange [split [tcltest::viewFile [file join $cases datasheet_table.md]] \n] 0 1] \n]\n| power | at most 4 | 3.28 | mW | typical | 3.28 | met on the schematic |\n" table.md]
+    datasheet::read_table $path
+} -returnCodes error -match glob -result {garbled line in*} -cleanup {
+    removeFile table.md
+}
+
+# values by corner
+test corners-known {each row's least and greatest value at each corner, in either order of the lines} -body {
     set values [datasheet::read_values [file join $cases datasheet_values.csv]]
-    set found [datasheet::judge $row {typical slow fast} $values $item "extracted core"]
-    set reversed [datasheet::judge $row {typical slow fast} [lreverse $values] $item "extracted core"]
-    list [dict get $found cells typical] [dict get $reversed cells typical] [dict get $found cells fast] [dict get $found status]
-} -result {{199.1 to 201.3} {199.1 to 201.3} 189.7 met}
-
-test judge-missed {a value beyond the limit is missed, and must agree with the run} -body {
-    set values [list {row peaking_time where slow value 250.0 unit ns netlist schematic}]
-    set found [datasheet::judge $row slow $values {name peaking_time status fail pending {open}} source]
-    list [dict get $found status] [catch {datasheet::judge $row slow $values $item source}]
-} -result {{missed, open} 1}
-
-test judge-not-measured {a row that the run has not measured yet prints as not measured} -body {
-    dict get [datasheet::judge {name model_agreement max 3} {typical} {} {name model_agreement status fail} model] status
-} -result {not measured}
-
-test judge-lost {a row that passed in the run but has no value fails} -body {
-    datasheet::judge $row {typical} {} $item source
-} -returnCodes error -match glob -result {row peaking_time passed in the run but has no value*}
-
-test judge-corner-missing {a row held at every corner with no value at one fails} -body {
-    datasheet::judge $row {typical slow} [list {row peaking_time where typical value 200.0 unit ns netlist schematic}] $item source
-} -returnCodes error -match glob -result {row peaking_time has no value at slow}
+    lassign [datasheet::by_corner $values] corners found
+    lassign [datasheet::by_corner [lreverse $values]] reversed_corners reversed
+    list $corners [dict get $found peaking_time typical] [dict get $reversed peaking_time typical] \
+        [dict get $found peaking_time fast] [dict get $found function_ratio] $reversed_corners
+} -result {{typical slow fast} {199.07 201.287} {199.07 201.287} {189.692 189.692} {fast {19.8713 19.8713}} {fast slow typical}}
 
 cleanupTests
