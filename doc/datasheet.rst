@@ -127,6 +127,15 @@ The rows of the drawn core:
    :start-after: .. part: drawn core
    :end-before: .. end: drawn core
 
+Model
+-----
+
+``model/afe.va`` is a linear, continuous-time Verilog-A model of the front end with the ports in, out, high_gain and vss, compiled by OpenVAF. The charge amplifier gives -(Q/Cf) exp(-t/RfCf) with one pole of closed-loop rise in each gain. The pzc is its divider times (1 + s RpCp) over (1 + s CR), with a stray zero and pole of a few ns from Rp's own capacitance. The shaper is its gain over (1 + s RC), with its amplifier's pole and the zero of the feedthrough of Ci. out is the baseline plus the shaped pulse. The model's parameters at each corner come from an ac run of the front end on the extracted core at the codes that the trim picks there, Cdet 20 pF, fitted block by block. The peak errors are those of the model against the transistors on the same detector pulse (row model_agreement).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: model
+   :end-before: .. end: model
+
 Rate and overload
 -----------------
 

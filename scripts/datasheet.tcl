@@ -639,6 +639,39 @@ proc datasheet::trim_table {afe trim} {
     return "[list_table {corner {peaking-time code} {PZC code} {PZC codes tried, in order}} $rows]\n\n[run_line $afe]"
 }
 
+# the model bench's parameters and peaks at each corner
+proc datasheet::model_table {afe} {
+    set names {
+        cf_high_ff {Cf, high gain (fF)} cf_low_pf {Cf, low gain (pF)}
+        tau_f_high_ns {Rf Cf, high gain (ns)} tau_f_low_ns {Rf Cf, low gain (ns)}
+        tau_rise_high_ns {rise, high gain (ns)} tau_rise_low_ns {rise, low gain (ns)}
+        tau_z_ns {Rp Cp (ns)} pzc_error_high_pct {PZC error, high gain (%)} pzc_error_low_pct {PZC error, low gain (%)}
+        tau_cr_ns {CR (ns)} tau_rc_ns {RC (ns)} pzc_gain {pzc divider} shaper_gain {shaper gain}
+        tau_stray_zero_ns {stray zero of the pzc (ns)} tau_stray_pole_ns {stray pole of the pzc (ns)}
+        tau_amplifier_ns {shaper amplifier pole (ns)} tau_feedthrough_ns {shaper feedthrough zero (ns)}
+        baseline_v {baseline (V)}
+        fit_error_preamp_high_pct {fit error, preamp high gain (%)} fit_error_preamp_low_pct {fit error, preamp low gain (%)}
+        fit_error_pzc_pct {fit error, pzc (%)} fit_error_shaper_pct {fit error, shaper (%)}
+        peak_error_high_50_pct {peak error, 100 fC (%)} peak_error_high_80_pct {peak error, 160 fC (%)}
+        peak_error_low_50_pct {peak error, 2 pC (%)} peak_error_low_80_pct {peak error, 3.2 pC (%)}
+    }
+    set corners [dict get $afe corners]
+    set columns {}
+    foreach corner $corners {
+        lassign [bench_log [file dirname [dict get $afe folder]] model $corner] path text
+        dict set columns $corner [dict create path $path text $text]
+    }
+    set rows {}
+    foreach {name label} $names {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [number [printed_once [dict get $columns $corner text] $name [dict get $columns $corner path]]]
+        }
+        lappend rows $row
+    }
+    return "[list_table [concat parameter $corners] $rows]\n\n[run_line $afe]"
+}
+
 proc datasheet::rate_table {afe trim} {
     set rows {}
     foreach corner [dict get $afe corners] {
@@ -718,6 +751,7 @@ proc datasheet::generate {run resolution doc} {
         [part "trim codes" [trim_table $afe $trim]] \
         [part "front end" [rows_table $afe]] \
         [part "drawn core" [rows_table $core]] \
+        [part "model" [model_table $afe]] \
         [part "rate" [rate_table $afe $trim]] \
         [part "power" [power_table $afe]] \
         [part "area" [area_text $core]] \

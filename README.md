@@ -170,11 +170,15 @@ Two commands do all of the set-up and the work. `make characterise` runs every b
 
 `make extract` draws the core, extracts it and writes the merged netlist (`build/layout/core.spice`) that every bench simulates; the sign-off and the runs below build it first. `make trim` runs the production trim on the extracted core at the typical corner and prints the peaking-time code and the PZC code. `make rate-scan` trims at the same corner and then finds, by bisection, the rate at which half scale and full scale in each gain (2 and 4 pC, 100 and 200 fC) reach a change of 2%, the last pulse of a train against the same train at one tenth scaled by ten; another corner is given as `TRIM_CORNER`. `make oppoint` writes `doc/oppoint.rst` again. `make leakage` runs the pulse bench at the fast corner with 50 and 100 nA of detector leakage. `make gain-toggle` runs the false charge of a gain change at idle and after a full-scale pulse at every corner, and at idle on 16 mismatch samples at typical (`runs/gain_toggle.toml`); it exits non-zero while any printed row misses, which the samples and the fast corner do. `make trim-resolution` runs the tail per PZC code in candidate windows against the simulator's scatter, and `make crossings` the pulse, loop, start-up, linearity, headroom and buffer benches at the crossings of the ranges (fast transistors at 3.0 V and 70 C, and slow transistors with fast passives and the reverse), whose corners `runs/crossings.toml` adds to the configuration. These runs are outside CI, and their results are recorded in `doc/design_review.rst`. `make datasheet` writes the tables and plots that `doc/datasheet.rst` includes from a sign-off run's folder (`RUN`, by default build/signoff), and refuses a run without the provenance file (build/signoff/NAME.run: commit, state of the tree, date and command) that `make signoff` leaves after each successful run. `TRIM_RESOLUTION=build/trim_resolution` adds the tail at every PZC code from `make trim-resolution`. gnuplot is installed from the distribution when it is missing. `make oppoint` and `doc/oppoint.rst` stay on the schematic, because they name every device.
 
+`make random-train` trims at the typical corner (or `TRIM_CORNER`), takes the model's parameters from the extracted core's blocks there as the model bench does, and runs the model on a train of 5,000 pulses of 2 pC whose arrivals are random at a mean rate of 500 kHz (seed 1). Each pulse is read as a peak-sensing converter would read it, from its arrival to the next or for 1 us, and the change against a lone pulse is printed as percentiles, with the share of pulses within 2%.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configurations are `signoff/afe.toml`, for the front end, and `signoff/core.toml`, for the drawn core. The first includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
 
-The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, and the noise shares, which are `scripts/noise_shares.tcl`. Every bench runs every block as transistors, the core from its extraction and the other blocks from their schematics, with junction areas on every device and marked wire loads on the long nets outside the core.
+The front end has no logic block. Its gain sequencing and its trim decoding are transistor gates inside the preamp, the feedback bias and the shaper, so no synthesis flow, logic bench or reset test applies.
+
+The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, the model bench, `scripts/model.tcl`, and the noise shares, `scripts/noise_shares.tcl`. The trim and the model bench run ngspice through `scripts/runner.tcl`, which reads the options and the sign-off tool's environment, writes the corner's model lines when the tool gives none, and runs decks in the background a few at a time. Every bench runs every block as transistors, the core from its extraction and the other blocks from their schematics, with junction areas on every device and marked wire loads on the long nets outside the core.
 
 The extraction renumbers the core's devices, so the noise shares bench finds them by their terminal nets. It flattens the core subcircuit of the netlist that it is given, schematic or extraction, and sorts every MOS and resistor into a group. It stops with an error when a device fits no group, when a group of the core is empty, when the netlist is missing and when ngspice fails. The devices of bias, fbbias and the shaper keep their schematic paths. `tclsh scripts/noise_shares.tcl groups -netlist build/layout/core.spice` prints the number of devices in each group.
 
