@@ -86,8 +86,8 @@ rate-scan: build/netlist_extracted.spice
 random-train: build/netlist_extracted.spice build/model/afe.osdi
 	mkdir -p build/random_train
 	tclsh scripts/model.tcl train -kit ihp-sg13g2 $(TRIM_CORNER) -netlist build/netlist_extracted.spice -osdi build/model/afe.osdi \
-		-dir build/random_train -count 5000 -seed 1 > build/random_train/train.log
-	cat build/random_train/train.log
+		-dir build/random_train -count 5000 -seed 1 > build/random_train/random_train.log
+	cat build/random_train/random_train.log
 
 # tail per pzc code in candidate windows against the simulator's scatter, outside CI; the log and
 # build/trim_resolution/resolution.run are what make datasheet reads with TRIM_RESOLUTION=build/trim_resolution

@@ -489,10 +489,15 @@ proc model::train_current {times q} {
 }
 
 # what a peak-sensing converter reads for each arrival: the highest out from the arrival to the
-# next one, or for a window after it, less the baseline
+# next one, or for a window after it, less the baseline; the windows follow each other, so one
+# pass through the wave serves them all
 proc model::train_amplitudes {wave times window baseline} {
+    set samples [dict get $wave time]
+    set values [dict get $wave value]
+    set count [llength $samples]
+    set end [lindex $samples end]
+    set index 0
     set amplitudes {}
-    set end [lindex [dict get $wave time] end]
     foreach time $times next [concat [lrange $times 1 end] [list {}]] {
         set to [expr {$time + $window}]
         if {$next ne {} && $next < $to} {
@@ -501,7 +506,21 @@ proc model::train_amplitudes {wave times window baseline} {
         if {$to > $end} {
             error "the run ends at $end, before the pulse at $time is read"
         }
-        lappend amplitudes [expr {[lindex [measure::extreme $wave $time $to max] 1] - $baseline}]
+        while {$index < $count && [lindex $samples $index] < $time} {
+            incr index
+        }
+        set highest {}
+        while {$index < $count && [lindex $samples $index] <= $to} {
+            set value [lindex $values $index]
+            if {$highest eq {} || $value > $highest} {
+                set highest $value
+            }
+            incr index
+        }
+        if {$highest eq {}} {
+            error "no sample between $time and $to"
+        }
+        lappend amplitudes [expr {$highest - $baseline}]
     }
     return $amplitudes
 }
