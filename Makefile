@@ -9,7 +9,7 @@ SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).sp
 AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle overload crossings layout extract layout-png clean
 
 all: build
 
@@ -56,6 +56,11 @@ gain-toggle: extract
 		--out $(GAIN_TOGGLE_OUT)/corners || status=1; \
 	$(SIGNOFF) sim runs/gain_toggle.toml gain_toggle -j 2 --out $(GAIN_TOGGLE_OUT)/mismatch || status=1; \
 	exit $$status
+
+# recovery from ten times full scale in each gain at every corner, with the codes that the trim picks
+# there, outside CI
+overload: extract
+	$(SIGNOFF) sim runs/overload.toml overload --corner typical,slow,fast -j 2 --out build/signoff/overload
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: extract
