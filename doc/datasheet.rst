@@ -145,7 +145,11 @@ The change of pulse height under a train is measured after trim, with the codes 
    :start-after: .. part: rate
    :end-before: .. end: rate
 
-Overload (ten times full scale in each gain, with its recovery) and a train with random arrivals at the specified mean rate are not recorded yet.
+The following are recorded outside CI in ``doc/records.rst``, with the runs that made them, on the extracted core unless stated.
+
+* Overload. After ten times full scale (2 pC in high gain, 40 pC in low gain) out is back within 1% of full scale of its rest level after at most 15.4 us in high gain and 6.2 us in low gain (slow corner), and a half-scale pulse 30 us later reads within 0.41%. In high gain the channel is blind for about 10 us, with out standing near half of full scale while pre is held at its lowest level. In low gain in rises up to 0.79 V above vdd, which the pad's protection must carry.
+* Random arrivals. On the model, a train of 5,000 pulses of 2 pC at a mean rate of 500 kHz with random (Poisson) arrivals reads within 2% of a lone pulse for 54% of the pulses at typical. The rest are piled up, mostly a pulse riding on the tail of one that came less than about 1.4 us before it.
+* Gain change. A change at idle settles within 1.23 us. A change 0.5 us after a full-scale pulse puts up to 2.4 pC into in and one 2 us after it up to 0.28 pC, so the gain must not change within about 3 us of a pulse. The false charge of a change to high gain at idle is 8.7 to 10.3 fC, above the 2 fC of the row gain_change_to_high, and that of a change to low gain at the fast corner is 151.5 fC, from the detector's 20 nA of leakage through the high-gain unit.
 
 Power
 -----
