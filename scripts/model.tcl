@@ -432,7 +432,8 @@ proc model::bench {} {
     foreach {label gain q} $pulses {
         lappend cases [dict create gain $gain q $q cdet 20e-12 peak_code @peak pzc_code @code]
     }
-    lassign [blocks [list [list transistors $cases $stop $step]]] found results
+    lassign [blocks [list [list transistors $cases $stop $step]]] found results peak code
+    set cases [string map [list @peak $peak @code $code] $cases]
 
     # the model on the same pulses
     set models [amplitudes [trim::simulate_circuit model $cases $stop $step [circuit $found]]]
