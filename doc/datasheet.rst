@@ -111,7 +111,7 @@ The trim runs once per die, in low gain with the detector connected, and sets bo
 Results
 -------
 
-Every row of the front end's configuration is run with the core from its extraction and the bias, feedback bias and shaper from their schematics, all as transistors ("extracted core" below). The rows of the drawn core are run on its extraction alone. The row model_agreement compares the Verilog-A model with the transistors. Each cell gives the least and greatest figure of the row at that corner, and a corner at which the run has no figure is left empty. The limit and the status of each row are taken from the sign-off run's table and printed as it gives them. "Open" beside a row's name marks a row that the run's report lists as an open item.
+The tables and plots of this datasheet are written by ``make datasheet`` (``scripts/datasheet.tcl``) from the CI run of commit 879ae70 on 2026-12-24, ``signoff run`` on both configurations as ``.ci/run`` ran it on a clean clone. Every row of the front end's configuration is run with the core from its extraction and the bias, feedback bias and shaper from their schematics, all as transistors ("extracted core" below). The rows of the drawn core are run on its extraction alone. The row model_agreement compares the Verilog-A model with the transistors. Each cell gives the least and greatest figure of the row at that corner, and a corner at which the run has no figure is left empty. The limit and the status of each row are taken from the sign-off run's table and printed as it gives them. "Open" beside a row's name marks a row that the run's report lists as an open item.
 
 The rows of the specification and the budgets of the design, in the order of the run's table:
 

@@ -19,6 +19,9 @@ namespace eval datasheet {
         afe {extracted "extracted core" schematic schematic}
         core {extracted extraction schematic schematic}
     }
+
+    # rows whose figure sets the model against the transistors
+    variable model_rows {model_agreement}
 }
 
 proc datasheet::fail {message} {
@@ -385,6 +388,9 @@ proc datasheet::rows_table {loaded} {
         }
         set unit [expr {[dict get $row unit] ne "" ? " [dict get $row unit]" : ""}]
         set source [expr {[dict get $row measured] ? [dict get $loaded source] : ""}]
+        if {$source ne "" && [dict get $row name] in $datasheet::model_rows} {
+            set source "model against the $source"
+        }
         lappend rows [list $name [dict get $row about] "[dict get $row limit]$unit" {*}[dict get $row cells] \
             [dict get $row status] $source]
     }
@@ -744,7 +750,7 @@ proc datasheet::generate {run resolution doc} {
 
     set afe_provenance [dict get $afe provenance]
     set core_provenance [dict get $core provenance]
-    set heading ".. scripts/datasheet.tcl writes this file from the sign-off runs in $run\
+    set heading ".. scripts/datasheet.tcl writes this file from the sign-off runs\
         (afe at commit [string range [dict get $afe_provenance commit] 0 6], [dict get $afe_provenance date],\
         core at commit [string range [dict get $core_provenance commit] 0 6], [dict get $core_provenance date])."
     set text [join [list $heading \

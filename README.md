@@ -17,43 +17,43 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit b70474d on 2026-12-24 (the run of aa9f7b3 before it gave the same figures). The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. No figure comes from the model. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 879ae70 on 2026-12-24 (the runs of b70474d and aa9f7b3 before it gave the same figures for every row they had). The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. The one figure that involves the model is model_agreement, the model against those transistors. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
 
-| row | limit | worst | where | range over the runs | status |
-|---|---|---|---|---|---|
-| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 189.7 ns | fast | 189.7 to 209.2 | met on the extracted core |
-| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.201 fC | typical | | met |
-| ENC stretch goal | at most 0.2 fC | 0.201 fC | typical | | missed by 0.4% (stretch, gates nothing) |
-| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.013% | fast | 0 to 0.013 | met |
-| undershoot before trim (code 8), same conditions | at most 1% | 0.113% | slow | | met (reported) |
-| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.16% | slow | 0.082 to 0.16 | met |
-| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.20% | slow | | met |
-| idle power | at most 4 mW | 3.28 mW | typical | | met |
-| model against transistors, peak amplitude | at most 3% | | | | not measured, open |
-| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.871 mV/fC | typical | | met |
-| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.87 | fast | 19.87 to 20.11 | met |
-| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | met |
-| phase margin of the shaper, every peak code | at least 45 deg | 59.8 deg | fast, 30 pF | 59.8 to 65.6 | met |
-| start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met |
-| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.0082% | typical, sample 6 | 0.0036 to 0.0082 | met |
+| row | limit | worst | where | range over the runs | status | from |
+|---|---|---|---|---|---|---|
+| peaking time, both gains, Cdet 20 pF, codes picked at the corner | 160 to 240 ns | 189.7 ns | fast | 189.7 to 209.2 | met | extracted core |
+| ENC, Cdet 20 pF, high gain, from .noise | at most 0.3 fC | 0.201 fC | typical | | met | extracted core |
+| ENC stretch goal | at most 0.2 fC | 0.201 fC | typical | | missed by 0.4% (stretch, gates nothing) | extracted core |
+| undershoot after trim, 10% and 80% of full scale, both gains, Cdet 10 and 30 pF | at most 1% | 0.013% | fast | 0 to 0.013 | met | extracted core |
+| undershoot before trim (code 8), same conditions | at most 1% | 0.113% | slow | | met (reported) | extracted core |
+| amplitude change, last pulse of a 500 kHz train of 2 pC against a single pulse, low gain, after trim | at most 2% | 0.16% | slow | 0.082 to 0.16 | met | extracted core |
+| integral nonlinearity up to 4 pC, low gain | at most 1% of full scale | 0.20% | slow | | met | extracted core |
+| idle power | at most 4 mW | 3.28 mW | typical | | met | extracted core |
+| model against transistors, peak amplitude, 50% and 80% of full scale in both gains, Cdet 20 pF | at most 3% | 0.93% | slow, 160 fC | 0.44 to 0.93 | met | model against the extracted core |
+| charge gain at half scale, high gain, Cdet 20 pF | 1.5 to 3 mV/fC | 1.871 mV/fC | typical | | met | extracted core |
+| ratio of high-gain to low-gain charge gain | 19 to 21 | 19.87 | fast | 19.87 to 20.11 | met | extracted core |
+| phase margin of the charge amplifier, both gains, Cdet 10 and 30 pF | at least 45 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | met | extracted core |
+| phase margin of the shaper, every peak code | at least 45 deg | 59.8 deg | fast, 30 pF | 59.8 to 65.6 | met | extracted core |
+| start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.16 us | slow, 1 us ramp | 0 to 0.16 | met | extracted core |
+| undershoot after trim with mismatch, high gain, 80%, Cdet 20 pF, 8 samples | at most 1% | 0.0082% | typical, sample 6 | 0.0036 to 0.0082 | met | extracted core |
 
 The project's own rows, the budgets of the design, are judged in the same run:
 
-| row | limit | worst | where | range over the runs | status |
-|---|---|---|---|---|---|
-| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.63% | fast | 0.51 to 0.63 | met |
-| preamp phase margin, the schematic's share of the budget | at least 55 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | missed, open |
-| fold pole over crossover | at least 3 | 4.7 | fast, 10 pF | 4.7 to 9.5 | met |
-| open-loop gain | at least 90 dB | 91.5 dB | fast | 91.5 to 96.9 | met |
-| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 97.4 | met |
-| gain ratio within 1% of 20 | 19.8 to 20.2 | 19.87 | fast | 19.87 to 20.11 | met |
-| fold sink and cascode margin at full scale | at least 50 mV | 80 mV | slow | 80 to 130 | met |
-| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 19.8 ns | slow | 18.4 to 19.8 | met |
-| false charge of a change to high gain at idle | at most 2 fC | 9.9 fC | typical | | missed, open |
-| false charge of a change to low gain at idle | at most 40 fC | 9.1 fC | typical | | met |
-| input capacitance besides Cdet | at most 8 pF | 10.09 pF | typical | | missed, open |
+| row | limit | worst | where | range over the runs | status | from |
+|---|---|---|---|---|---|---|
+| rate, last pulse of a 2 pC train at 1 MHz against the 0.2 pC train scaled by ten | at most 2% | 0.63% | fast | 0.51 to 0.63 | met | extracted core |
+| preamp phase margin, the schematic's share of the budget | at least 55 deg | 48.6 deg | slow, 10 pF | 48.6 to 76.0 | missed, open | extracted core |
+| fold pole over crossover | at least 3 | 4.7 | fast, 10 pF | 4.7 to 9.5 | met | extracted core |
+| open-loop gain | at least 90 dB | 91.5 dB | fast | 91.5 to 96.9 | met | extracted core |
+| phase margin of the four buffers of the feedback bias | at least 45 deg | 65.7 deg | fast | 65.7 to 97.4 | met | extracted core |
+| gain ratio within 1% of 20 | 19.8 to 20.2 | 19.87 | fast | 19.87 to 20.11 | met | extracted core |
+| fold sink and cascode margin at full scale | at least 50 mV | 80 mV | slow | 80 to 130 | met | extracted core |
+| rise time of pre, 200 fC, high gain, 30 pF | at most 20 ns | 19.8 ns | slow | 18.4 to 19.8 | met | extracted core |
+| false charge of a change to high gain at idle | at most 2 fC | 9.9 fC | typical | | missed, open | extracted core |
+| false charge of a change to low gain at idle | at most 40 fC | 9.1 fC | typical | | met | extracted core |
+| input capacitance besides Cdet | at most 8 pF | 10.09 pF | typical | | missed, open | extracted core |
 
-The trim picks peaking-time code 1 and PZC code 5 at typical, code 0 and 6 at slow, and code 2 and 4 at fast (same CI run). The drawn core's own rows, from `signoff run signoff/core.toml` in the same CI run, are under Layout. On the crossings of the ranges (`make crossings` on the extracted core, recorded in `doc/design_review.rst`) every row holds except the fold cascode at full scale with slow transistors and fast passives and the project's 55 degrees of phase margin. The open items, with their reasons, are in `signoff/pending`.
+The trim picks peaking-time code 1 and PZC code 5 at typical, code 0 and 6 at slow, and code 2 and 4 at fast (same CI run). Every row of both tables, with its figure at each corner, and the model's parameters at each corner are in `doc/datasheet.rst`, made by `make datasheet` from the same CI run. The drawn core's own rows, from `signoff run signoff/core.toml` in the same CI run, are under Layout. On the crossings of the ranges (`make crossings` on the extracted core, recorded in `doc/design_review.rst`) every row holds except the fold cascode at full scale with slow transistors and fast passives and the project's 55 degrees of phase margin. The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
