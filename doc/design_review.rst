@@ -31,7 +31,7 @@ The plan of the front end was reviewed against the specification before any circ
      - x is not a virtual ground, so Rp leaves Rf's bias at large amplitude, and the Rp gate capacitance lengthened CR.
      - high
      - Cx of about Cp at x, Rs set from an ac fit of CR, the model to take the shaper gain at the compared amplitude.
-     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (CI run). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench: open (model).
+     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (CI run). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench (CI run of 879ae70, extracted core): the pzc is fitted loaded by the real shaper from an ac run at the trim's codes, CR 198.7, 202.5 and 190.3 ns and RC 172.3, 181.8 and 161.7 ns at typical, slow and fast, and the model's peaks at 50% and 80% of full scale in both gains lie within 0.44 to 0.93% of the transistors' (row model_agreement, met).
    * - DR5
      - The bandwidth target forced an input device of 26 pF, which pulled the fold pole down and the low-gain phase margin to 22 to 34 degrees.
      - high
@@ -81,7 +81,7 @@ The plan of the front end was reviewed against the specification before any circ
      - amplitude_change and model_agreement have an upper limit only, so a fall in amplitude of any size passed.
      - medium
      - Both figures are absolute values.
-     - ``tests/measure.test`` checks the change against a known fall and a known rise. The model's figure is open (model).
+     - ``tests/measure.test`` checks the change against a known fall and a known rise. ``tests/model.test`` checks that model.peak_error_pct is the largest absolute error in either order, and that a model 1% high and 1% low give +1 and -1%.
    * - C1
      - Rate. With RfCf = 1 us a 2 pC train at 700 kHz lost half its amplitude and full-scale trains at 500 kHz about 80%, so the channel paralysed just above the specified rate.
      - high
@@ -130,8 +130,8 @@ The plan of the front end was reviewed against the specification before any circ
    * - C10
      - Overload and random arrivals not characterised.
      - low
-     - Runs to come with the model.
-     - Open (overload_random_arrivals).
+     - ``make overload`` on the transistors and ``make random-train`` on the model, recorded in ``doc/records.rst`` and summarised in the datasheet.
+     - After ten times full scale out is back within 1% of full scale in at most 15.4 us (high gain) and 6.2 us (low gain), both at slow, and in low gain in rises up to 0.79 V above vdd (``make overload`` on c4e2c19, extracted core). Of 5,000 pulses of 2 pC with random arrivals at a mean 500 kHz, 54.1% read within 2% of a lone pulse (``make random-train`` on 91263b2, model at typical).
    * - P1
      - The coupling budget left out fb and the active slice's switch nodes.
      - medium
