@@ -161,7 +161,7 @@ The plan of the front end was reviewed against the specification before any circ
 Gain change record
 ------------------
 
-``make gain-toggle`` on the final circuit (run of 2026-12-23, schematic). The false charge is out's largest departure after the change, at the new gain, and the settling time is the last time out lies outside 1% of the new gain's full scale. The rows gain_change_to_high and gain_change_to_low hold at typical only. The command exits non-zero because the same rows print as missed at fast and on the samples.
+``make gain-toggle`` on the final circuit (run of 2026-12-23, schematic). The same record on the extracted core is in ``doc/records.rst``. The false charge is out's largest departure after the change, at the new gain, and the settling time is the last time out lies outside 1% of the new gain's full scale. The rows gain_change_to_high and gain_change_to_low hold at typical only. The command exits non-zero because the same rows print as missed at fast and on the samples.
 
 .. list-table::
    :header-rows: 1
