@@ -9,7 +9,7 @@ SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).sp
 AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle crossings layout extract layout-png clean
+.PHONY: all build check signoff tests characterise trim rate-scan trim-resolution oppoint leakage gain-toggle mismatch crossings layout extract layout-png clean
 
 all: build
 
@@ -56,6 +56,10 @@ gain-toggle: extract
 		--out $(GAIN_TOGGLE_OUT)/corners || status=1; \
 	$(SIGNOFF) sim runs/gain_toggle.toml gain_toggle -j 2 --out $(GAIN_TOGGLE_OUT)/mismatch || status=1; \
 	exit $$status
+
+# trim, undershoot and gains on 100 mismatch samples at typical, outside CI; four runs at once
+mismatch: extract
+	$(SIGNOFF) sim runs/mismatch.toml trim_mismatch --corner typical --samples 100 -j 4 --out build/signoff/mismatch
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: extract

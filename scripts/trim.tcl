@@ -560,13 +560,36 @@ proc trim::bench {} {
     }
 }
 
+# charge gain of one single pulse from the detector, peak above the baseline over the charge, in mV/fC
+proc trim::charge_gain {wave q} {
+    variable train_start
+    if {![string is double -strict $q] || $q <= 0} {
+        error "charge $q is not positive"
+    }
+    set found [measure::pulse $wave [baseline $wave $train_start] $train_start 3e-6]
+    return [expr {1e-12 * [dict get $found amplitude] / $q}]
+}
+
 proc trim::mismatch {} {
     lassign [pick_peak] peak
     lassign [search $peak] code
     report peak_code $peak
     report pzc_code $code
-    set waves [simulate mismatch [list [dict create gain 1 peak_code $peak pzc_code $code q 160e-15 cdet 20e-12]] 6.3e-6 10e-9]
-    report undershoot_pct [lindex [undershoots $waves] 0]
+
+    # 80% of full scale in each gain, then half scale for the gains, Cdet 20 pF
+    set cases {}
+    foreach {gain q} {1 160e-15 0 3.2e-12 1 100e-15 0 2e-12} {
+        lappend cases [dict create gain $gain peak_code $peak pzc_code $code q $q cdet 20e-12]
+    }
+    lassign [simulate mismatch $cases 6.3e-6 10e-9] high low high_half low_half
+    report undershoot_pct [lindex [undershoots [list $high]] 0]
+    report undershoot_low_pct [lindex [undershoots [list $low]] 0]
+
+    set high_gain [charge_gain $high_half 100e-15]
+    set low_gain [charge_gain $low_half 2e-12]
+    report gain_high_mv_fc $high_gain
+    report gain_low_mv_fc $low_gain
+    report gain_ratio [expr {$high_gain / $low_gain}]
 }
 
 proc trim::trim {} {

@@ -98,6 +98,31 @@ test search-steps {the search tries 8 first and halves its step} -body {
     set trials
 } -result {8 4 6 5}
 
+# charge gain on a cr-rc pulse of 200 ns from the detector at 0.3 us, 1.87 mV/fC for 100 fC
+proc detector_pulse {amplitude} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 600} {incr index} {
+        set t [expr {$index * 5e-9}]
+        set x [expr {max(0.0, ($t - 0.3e-6) / 200e-9)}]
+        lappend times $t
+        lappend values [expr {1.7 + $amplitude * $x * exp(1 - $x)}]
+    }
+    return [dict create time $times value $values]
+}
+
+test gain-pulse {the charge gain is the peak above the baseline over the charge} -body {
+    expr {abs([trim::charge_gain [detector_pulse 0.187] 100e-15] - 1.87) < 1e-6}
+} -result 1
+
+test gain-no-pulse {a run whose out falls after the charge fails} -body {
+    trim::charge_gain [detector_pulse -0.187] 100e-15
+} -returnCodes error -match glob -result {no positive pulse*}
+
+test gain-no-charge {a charge that is not positive fails} -body {
+    trim::charge_gain [detector_pulse 0.187] 0
+} -returnCodes error -result {charge 0 is not positive}
+
 removeFile trim_netlist.spice
 removeDirectory trim_work
 cleanupTests
