@@ -9,7 +9,7 @@ SCHEMATICS := $(foreach cell,bias fbbias core preamp pzc shaper,cells/$(cell).sp
 AROUND_CORE := $(foreach cell,bias fbbias shaper,cells/$(cell).spice)
 TRIM_CORNER ?= -process tt -vdd 3.3 -temp 27 -res typ -cap typ -leakage 1e-9
 
-.PHONY: all build check signoff tests characterise trim random-train rate-scan trim-resolution oppoint leakage gain-toggle overload crossings layout extract layout-png datasheet clean
+.PHONY: all build check signoff tests characterise trim random-train rate-scan trim-resolution oppoint leakage gain-toggle overload mismatch crossings layout extract layout-png datasheet clean
 
 all: build
 
@@ -73,6 +73,10 @@ gain-toggle: extract
 # there, outside CI
 overload: extract
 	$(SIGNOFF) sim runs/overload.toml overload --corner typical,slow,fast -j 2 --out build/signoff/overload
+
+# trim, undershoot and gains on 100 mismatch samples at typical, outside CI; four runs at once
+mismatch: extract
+	$(SIGNOFF) sim runs/mismatch.toml trim_mismatch --corner typical --samples 100 -j 4 --out build/signoff/mismatch
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: extract
