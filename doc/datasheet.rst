@@ -151,6 +151,11 @@ The following are recorded outside CI in ``doc/records.rst``, with the runs that
 * Random arrivals. On the model, a train of 5,000 pulses of 2 pC at a mean rate of 500 kHz with random (Poisson) arrivals reads within 2% of a lone pulse for 54% of the pulses at typical. The rest are piled up, mostly a pulse riding on the tail of one that came less than about 1.4 us before it.
 * Gain change. A change at idle settles within 1.23 us. A change 0.5 us after a full-scale pulse puts up to 2.4 pC into in and one 2 us after it up to 0.28 pC, so the gain must not change within about 3 us of a pulse. The false charge of a change to high gain at idle is 8.7 to 10.3 fC, above the 2 fC of the row gain_change_to_high, and that of a change to low gain at the fast corner is 151.5 fC, from the detector's 20 nA of leakage through the high-gain unit.
 
+Mismatch
+--------
+
+On 100 mismatch samples at the typical corner, each trimmed as in production (``make mismatch``, recorded in ``doc/mismatch.rst`` with its run), the trim picked peaking-time code 1 on every sample and PZC code 5 on 52 and 6 on 48. The undershoot after trim at 80% of full scale, Cdet 20 pF, was at most 0.011% in high gain and 0.0003% in low gain, the high-gain charge gain 1.871 to 1.890 mV/fC and the gain ratio 19.94 to 20.06, so every sample held the rows undershoot, function_gain and function_ratio.
+
 Power
 -----
 
