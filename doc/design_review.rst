@@ -31,7 +31,7 @@ The plan of the front end was reviewed against the specification before any circ
      - x is not a virtual ground, so Rp leaves Rf's bias at large amplitude, and the Rp gate capacitance lengthened CR.
      - high
      - Cx of about Cp at x, Rs set from an ac fit of CR, the model to take the shaper gain at the compared amplitude.
-     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (CI run). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench (CI run of 879ae70, extracted core): the pzc is fitted loaded by the real shaper from an ac run at the trim's codes, CR 198.7, 202.5 and 190.3 ns and RC 172.3, 181.8 and 161.7 ns at typical, slow and fast, and the model's peaks at 50% and 80% of full scale in both gains lie within 0.44 to 0.93% of the transistors' (row model_agreement, met).
+     - Linearity bench at slow prints x's largest step (422 mV at 4 pC) and the INL, 0.28% (CI run). CR fitted from an ac run of the pzc and shaper at typical: 185.5 ns at code 1, 216.3 ns at code 2 (block run of the shaper, not committed). Model bench (CI run of 879ae70, extracted core): the pzc is fitted loaded by the real shaper from an ac run at the trim's codes, CR 198.7, 202.5 and 190.3 ns and RC 172.3, 181.8 and 161.7 ns at typical, slow and fast, and the model's peaks at 50% and 80% of full scale in both gains lie within 0.44 to 0.93% of the transistors' (row model_agreement, met). The model takes its gains from the ac run at the operating point, not at the compared amplitude. Its peak errors are 0.05 to 0.93% at 80% of full scale against 0.002 to 0.50% at 50%, so the amplitude adds at most about 0.4% and no amplitude term was added.
    * - DR5
      - The bandwidth target forced an input device of 26 pF, which pulled the fold pole down and the low-gain phase margin to 22 to 34 degrees.
      - high
