@@ -176,6 +176,8 @@ Two commands do all of the set-up and the work. `make characterise` runs every b
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its configurations are `signoff/afe.toml`, for the front end, and `signoff/core.toml`, for the drawn core. The first includes the locked limits in `signoff/afe.limits.toml` and adds the cells, benches, faults and simulator options. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the one list of open items, which also names every part that is not built yet.
 
+The planted faults are patches in `tests/faults/` that the tool applies to a copy, each a slip that a designer could make. In the front end, a start device wired to the wrong node is caught by the start-up row, and the start device left out is a listed miss, because the generator starts without it in the models. The shaper's input resistor drawn at the kit's least rppd width, which doubles Rs, moves the model's CR from 198.7 to 279.8 ns and its product of the pzc divider and shaper gain from 0.37 to 0.28 at typical (model bench run with the patch, extracted core), and the row function_gain catches it at 1.196 mV/fC (CI run of 879ae70). In the core's layout, one Rp unit's gate resistor drawn onto vgf is caught by LVS.
+
 The front end has no logic block. Its gain sequencing and its trim decoding are transistor gates inside the preamp, the feedback bias and the shaper, so no synthesis flow, logic bench or reset test applies.
 
 The benches are plain ngspice decks in `benches/`, except the trim and its mismatch run, which are the Tcl script `scripts/trim.tcl`, the model bench, `scripts/model.tcl`, and the noise shares, `scripts/noise_shares.tcl`. The trim and the model bench run ngspice through `scripts/runner.tcl`, which reads the options and the sign-off tool's environment, writes the corner's model lines when the tool gives none, and runs decks in the background a few at a time. Every bench runs every block as transistors, the core from its extraction and the other blocks from their schematics, with junction areas on every device and marked wire loads on the long nets outside the core.
