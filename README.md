@@ -17,7 +17,7 @@ The feedback resistor Rf and the PZC resistor Rp are built from one triode PMOS 
 
 ## Results
 
-Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 879ae70 on 2026-12-24 (the runs of b70474d and aa9f7b3 before it gave the same figures for every row they had). The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. The one figure that involves the model is model_agreement, the model against those transistors. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
+Every figure below comes from the CI run: `signoff run signoff/afe.toml` as `.ci/run` ran it on a clean clone of commit 879ae70 on 2026-12-24 (the run of 0055590 after it, and those of b70474d and aa9f7b3 before it, gave the same figures for every row they had). The core (preamp and pzc) is simulated from its extraction, merged as described under Simulation, and the bias, feedback bias and shaper from their schematics, all as transistors. The one figure that involves the model is model_agreement, the model against those transistors. The tool's lines say "met on the schematic" for these rows because the other blocks are schematics; the run's netlist holds the extracted core. "Where" is the corner (and condition) of the worst value. The corners are typical (tt, 3.3 V, 27 C, 1 nA of leakage), slow (ss, 3.0 V, 0 C, resistors, capacitors and bipolars wcs, 0.1 nA) and fast (ff, 3.6 V, 70 C, bcs, 20 nA).
 
 | row | limit | worst | where | range over the runs | status | from |
 |---|---|---|---|---|---|---|
@@ -206,23 +206,24 @@ The extraction keeps the schematic's net names where the layout matches them uni
 
 ## Run times
 
-The CI run of 2026-12-24 on a clean clone of commit b70474d took 16.7 minutes (1001 s) on 8 cores, every bench of both configurations on the extracted core. Drawing the core (`make layout`) took about 15 s, and the tool's extraction with the merge (`make extract`) about 26 s. In `signoff run signoff/core.toml` the DRC took 19 s, LVS and extraction 11 s each, the core's benches at the three corners 39 s and the layout fault 27 s. The spec group of `signoff run signoff/afe.toml` took 765 s, and the Tcl tests 2.3 minutes. The time of each bench at typical inside that run, taken from the times of the files in its run folder while the other runs shared the cores, is below.
+The CI run of 2026-12-24 on a clean clone of commit 0055590 took 15.6 minutes (938 s) on 8 cores, every bench of both configurations on the extracted core, with nothing else running on the machine. It gave the same figures as the run of 879ae70, which took 32 minutes beside a 100-sample mismatch run on four of the cores. In `signoff run signoff/core.toml` the DRC took 14 s, LVS and extraction 10 s each, the core's benches 31 s and the layout fault 21 s. The spec group of `signoff run signoff/afe.toml` took 712 s and its faults 60 s. The time of each bench at typical inside that run, taken from the times of the files in its run folder while the other runs shared the cores, is below.
 
 | bench | time at typical (s) |
 |---|---|
-| trim (command, four runs at once) | 553 |
-| trim_mismatch, one sample | 402 |
-| linearity (slow only) | 118 |
-| loop, Cdet 10 pF and 30 pF | 89 and 95 |
-| noise_shares | 78 |
-| noise | 73 |
-| pulse | 69 |
-| gain_toggle | 55 |
-| headroom | 46 |
-| buffers | 43 |
-| power | 12 |
-| startup, each ramp | 2 |
-| core_charge (core) | 27 |
-| core_bandwidth (core) | 10 |
+| trim (command, four runs at once) | 447 |
+| model (command, two runs at once, then the model) | 257 |
+| trim_mismatch, one sample | 157 to 170 |
+| linearity (slow only) | 138 |
+| loop, Cdet 10 pF and 30 pF | 175 and 153 |
+| noise | 89 |
+| pulse | 73 |
+| noise_shares | 57 |
+| gain_toggle | 42 |
+| buffers | 31 |
+| headroom | 29 |
+| power | 21 |
+| startup, each ramp | 1 |
+| core_charge (core) | 19 |
+| core_bandwidth (core) | 8 |
 
-The core's bench took 192 s for the three corners on Magic's netlist under Sparse, and takes 39 s on the merged one under KLU. `make crossings` on the extraction took 11.5 minutes with six jobs beside a sign-off run. Earlier runs on the schematic: `make rate-scan` about 8 minutes and `make gain-toggle` about 18 minutes on 2 cores.
+Outside CI, `make mismatch` took 98 minutes with four samples at once, `make overload` 14.1 minutes and `make gain-toggle` 18.8 minutes on the extraction with two runs at once, and `make random-train` 5.7 minutes on one core. The core's bench took 192 s for the three corners on Magic's netlist under Sparse, and takes 39 s on the merged one under KLU. `make crossings` on the extraction took 11.5 minutes with six jobs beside a sign-off run. An earlier run of `make rate-scan` on the schematic took about 8 minutes on 2 cores.
