@@ -272,17 +272,9 @@ proc model::transfer {sweep from to band} {
 
 # ac deck: the rest level of out, then pre, x and out per ampere of detector current, in each gain
 proc model::ac_deck {name peak code} {
-    variable root
     variable sweep
     variable probes
-    set lines [list "* model block run $name" [header] ".include \"[file normalize [option netlist]]\""]
-    lappend lines ".include \"[file join $root benches fixture.spice]\""
-    set params {}
-    dict for {key value} [dict merge $trim::quiet [dict create peak_code $peak pzc_code $code]] {
-        lappend params "$key=$value"
-    }
-    lappend lines ".param [join $params]"
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8"
+    set lines [trim::preamble "model block run $name" {} [dict create peak_code $peak pzc_code $code]]
     foreach gain {1 0} {
         lappend lines "alterparam gain = $gain" "reset" "op" "let rest = v(out)" "echo \"rest_$gain = \$&rest\""
         lappend lines "ac $sweep"
@@ -436,7 +428,7 @@ proc model::bench {} {
     set cases [string map [list @peak $peak @code $code] $cases]
 
     # the model on the same pulses
-    set models [amplitudes [trim::simulate_circuit model $cases $stop $step [circuit $found]]]
+    set models [amplitudes [trim::simulate model $cases $stop $step [circuit $found]]]
     set transistors [amplitudes [lindex [dict get $results transistors] 0]]
     set errors [errors $transistors $models]
     foreach {label gain q} $pulses transistor $transistors model $models error $errors {
@@ -546,14 +538,14 @@ proc model::train {} {
     lassign [blocks] found
     set circuit [circuit $found]
     set single [list [dict create gain 0 q $train_charge cdet 20e-12]]
-    set lone [lindex [amplitudes [trim::simulate_circuit lone $single $stop $step $circuit]] 0]
+    set lone [lindex [amplitudes [trim::simulate lone $single $stop $step $circuit]] 0]
 
     set start [dict get $trim::quiet t0]
     set times [arrivals $count $train_rate $start $seed]
     set points [train_current $times $train_charge]
     set end [expr {[lindex $times end] + $train_window + 1e-6}]
     lappend circuit "itrain 0 in pwl([join [lmap value $points {format %.9g $value}]])"
-    set wave [lindex [trim::simulate_circuit train [list [dict create gain 0 q 0 cdet 20e-12]] $end $step $circuit] 0]
+    set wave [lindex [trim::simulate train [list [dict create gain 0 q 0 cdet 20e-12]] $end $step $circuit] 0]
 
     set baseline [trim::baseline $wave $start]
     set changes [lmap amplitude [train_amplitudes $wave $times $train_window $baseline] {measure::relative_pct $lone $amplitude}]

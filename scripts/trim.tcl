@@ -79,22 +79,29 @@ proc trim::core_nodes {netlist} {
     fail "neither the core's schematic nor its extraction in $netlist"
 }
 
-# one deck that runs each case in turn and writes out's waveform to name_N.txt; the circuit
-# is the front end from the netlist on its fixture unless other lines are given
-proc trim::deck {name cases stop step {measures {}} {before {}} {circuit {}}} {
+# title, corner, circuit, the fixture's parameters at rest and the start of the control block; the
+# circuit is the front end from the netlist on its fixture unless other lines are given
+proc trim::preamble {title {circuit {}} {params {}}} {
     variable root
     variable quiet
     if {$circuit eq {}} {
         set circuit [list ".include \"[file normalize [option netlist]]\"" ".include \"[file join $root benches fixture.spice]\""]
     }
-    set lines [list "* trim run $name" [header] {*}$circuit]
-    set defaults $quiet
-    set params {}
-    dict for {key value} $defaults {
-        lappend params "$key=$value"
+    set lines [list "* $title" [header] {*}$circuit]
+    set values {}
+    dict for {key value} [dict merge $quiet $params] {
+        lappend values "$key=$value"
     }
-    lappend lines ".param [join $params]"
+    lappend lines ".param [join $values]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8"
+    return $lines
+}
+
+# one deck that runs each case in turn and writes out's waveform to name_N.txt
+proc trim::deck {name cases stop step {measures {}} {before {}} {circuit {}}} {
+    variable quiet
+    set lines [preamble "trim run $name" $circuit]
+    set defaults $quiet
     set index 0
     foreach case $cases {
         foreach {key value} [dict merge $defaults $case] {
@@ -114,11 +121,7 @@ proc trim::job {name cases stop step {measures {}} {before {}} {circuit {}}} {
     return [list $name [deck $name $cases $stop $step $measures $before $circuit] [llength $cases]]
 }
 
-proc trim::simulate {name cases stop step} {
-    return [runner::finish [runner::start {*}[job $name $cases $stop $step]]]
-}
-
-proc trim::simulate_circuit {name cases stop step circuit} {
+proc trim::simulate {name cases stop step {circuit {}}} {
     return [runner::finish [runner::start {*}[job $name $cases $stop $step {} {} $circuit]]]
 }
 
