@@ -39,7 +39,7 @@ Ports
      - supply
      - 3.0 to 3.6 V
 
-Digital inputs are CMOS levels of vdd. The reference filters of the bias have time constants of 10 to 28 us, so the bias settles some tens of microseconds after power-up. This delay has not been simulated.
+Digital inputs are CMOS levels of vdd. After a fast supply ramp, in starts near vss and reaches its rest level only once the feedback bias has settled and the Rf units have charged the detector. In high gain this takes some hundreds of microseconds, and pulses read before then are wrong. The start-up row covers the bias generator's currents alone.
 
 Operating conditions
 --------------------

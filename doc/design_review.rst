@@ -82,6 +82,11 @@ The plan of the front end was reviewed against the specification before any circ
      - medium
      - Both figures are absolute values.
      - ``tests/measure.test`` checks the change against a known fall and a known rise. ``tests/model.test`` checks that model.peak_error_pct is the largest absolute error in either order, and that a model 1% high and 1% low give +1 and -1%.
+   * - R5
+     - In high gain, in reaches its rest level some hundreds of microseconds after a fast supply ramp, later than the documents said.
+     - medium
+     - Documents corrected. No requirement names a delay.
+     - None. The start-up bench follows the bias currents alone.
    * - C1
      - Rate. With RfCf = 1 us a 2 pC train at 700 kHz lost half its amplitude and full-scale trains at 500 kHz about 80%, so the channel paralysed just above the specified rate.
      - high

@@ -67,7 +67,7 @@ The trim picks peaking-time code 1 and PZC code 5 at typical, code 0 and 6 at sl
 | peak_trim[1:0] | digital input | peaking-time adjust, RC scaled by 0.80, 0.93, 1.08 and 1.25 for codes 0 to 3 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-Digital inputs are CMOS levels of vdd. The reference filters of the preamp, the feedback bias and the shaper have a 10 us time constant and vhold's filter 28 us (800 kohm and 35 pF), so after power-up the front end's bias follows the generator by some tens of microseconds; this delay was not simulated. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
+Digital inputs are CMOS levels of vdd. The reference filters of the preamp, the feedback bias and the shaper have a 10 us time constant and vhold's filter 28 us (800 kohm and 35 pF). After a fast supply ramp, in starts near vss and reaches its rest level only once the feedback bias has settled and the Rf units have charged the detector, some hundreds of microseconds later in high gain, so pulses read before then are wrong. The start-up row follows the bias generator's currents alone. Detector leakage is carried by Rf, up to 20 nA at 70 C. With the 5 Mohm unit of the first cut, 100 nA saturated the one Rf unit of the high gain. With the 2.5 Mohm unit a run of the pulse bench at the fast corner gave 2.05 mV/fC and a ratio of 19.34 at 100 nA, on the feedback network before its last change (`make leakage`, not rerun since).
 
 ## Blocks
 
